@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := cb_bitcell cb_inlatch cb_nand2 cb_nand3 cb_inv cb_wldrv cb_precharge cb_colmux cb_write cb_dout
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists logic test signoff macro clean
+
+all: netlists
+
+# SCHEMATICS
+# xschem exits 1 with no netlist where HOME has no .xschem, so each run gets one.
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(@D) $<
+	@test -s $@
+
+netlists: $(NETLISTS)
+
+# LOGIC
+logic:
+	bash tests/logic/run_seq_tb.sh $(BUILD)/logic
+
+# TESTS
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	bash tests/logic/run_seq_tb.sh $(BUILD)/logic
+
+macro: netlists
+	signoff sim signoff/cutover_bank.toml macro --corner tt
+
+signoff: netlists
+	signoff run signoff/cutover_bank.toml
+
+clean:
+	rm -rf $(BUILD)
