@@ -18,7 +18,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	  --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/logic/macro_client.vvp
 
 # LOGIC
 logic:
@@ -37,3 +37,8 @@ signoff: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# BENCH CLIENT
+$(BUILD)/logic/macro_client.vvp: rtl/cb_seq.sv bench/macro_client.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^

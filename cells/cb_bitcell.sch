@@ -7,8 +7,8 @@ E {}
 T {CROSS-COUPLED PAIR} -180 -260 0 0 0.3 0.3 {}
 T {STORAGE NODE Q (BL SIDE)} -180 -230 0 0 0.2 0.2 {}
 T {STORAGE NODE QB (BLB SIDE)} 180 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 0 {name=MPU1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum pull-up, loses to the access device on a write} -60 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 0 {name=MPU1 w=0.15u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum width and 0.25 um long, so the access device wins a write at sf_cold} -60 -170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -120 -120 0 0 {name=l3 lab=QB}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -80 -10 0 0 {name=l5 lab=Q}
 C {devices/lab_pin.sym} -120 20 0 0 {name=l6 lab=QB}
 C {devices/lab_pin.sym} -80 20 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -80 50 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=MPU2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=MPU2 w=0.15u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum pull-up, as MPU1} 340 -170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 320 -120 0 0 {name=l10 lab=VDD}

@@ -1,0 +1,44 @@
+* PIN DRIVERS
+* Phases come from the always-on rail. PRE and WLE each load about 110 fF of local gates.
+xdpre1 pre_x pre_n aon 0 cb_wldrv
+xdpre2 pre_n pre aon 0 cb_wldrv
+xdpre3 pre_n pre aon 0 cb_wldrv
+xdpre4 pre_n pre aon 0 cb_wldrv
+xdpre5 pre_n pre aon 0 cb_wldrv
+xdwle1 wle_x wle_n aon 0 cb_wldrv
+xdwle2 wle_n wle aon 0 cb_wldrv
+xdwle3 wle_n wle aon 0 cb_wldrv
+xdwle4 wle_n wle aon 0 cb_wldrv
+xdwle5 wle_n wle aon 0 cb_wldrv
+xdwe1 we_x we_n aon 0 cb_inv
+xdwe2 we_n we aon 0 cb_wldrv
+xdwe3 we_n we aon 0 cb_wldrv
+xdfast1 fast_x fast_n aon 0 cb_inv
+xdfast2 fast_n fast aon 0 cb_inv
+
+* A and D come from the client's logic on the rail named client.
+xda0a a0_x a0_n client 0 cb_inv
+xda0b a0_n a0 client 0 cb_inv
+xda1a a1_x a1_n client 0 cb_inv
+xda1b a1_n a1 client 0 cb_inv
+xda2a a2_x a2_n client 0 cb_inv
+xda2b a2_n a2 client 0 cb_inv
+xda3a a3_x a3_n client 0 cb_inv
+xda3b a3_n a3 client 0 cb_inv
+xda4a a4_x a4_n client 0 cb_inv
+xda4b a4_n a4 client 0 cb_inv
+xdd0a d0_x d0_n client 0 cb_inv
+xdd0b d0_n d0 client 0 cb_inv
+xdd1a d1_x d1_n client 0 cb_inv
+xdd1b d1_n d1 client 0 cb_inv
+xdd2a d2_x d2_n client 0 cb_inv
+xdd2b d2_n d2 client 0 cb_inv
+xdd3a d3_x d3_n client 0 cb_inv
+xdd3b d3_n d3 client 0 cb_inv
+
+* MACRO AND PIN LOADS
+xmacro a0 a1 a2 a3 a4 d0 d1 d2 d3 q0 q1 q2 q3 pre wle we fast core 0 cb_macro
+xcq0 q0 0 cparasitic c=10f
+xcq1 q1 0 cparasitic c=10f
+xcq2 q2 0 cparasitic c=10f
+xcq3 q3 0 cparasitic c=10f

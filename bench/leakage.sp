@@ -1,0 +1,40 @@
+* Cutover-Bank macro standby current on the low-mode rail
+.include $ROOT/spice/cb_decoder.spice
+.include $ROOT/spice/cb_colslice.spice
+.include $ROOT/spice/cb_macro.spice
+.param vcell={vlow}
+.include $ROOT/spice/cb_macro_states.spice
+
+* RAILS AND IDLE PINS
+* Idle in low mode: PRE high with both precharge legs on, WLE and WE low, FAST low.
+vaon aon 0 {vdd}
+vclient client 0 {vlow}
+vcore core 0 {vlow}
+vpre pre_x 0 {vdd}
+vwle wle_x 0 0
+vwe we_x 0 0
+vfast fast_x 0 0
+va0 a0_x 0 0
+va1 a1_x 0 0
+va2 a2_x 0 0
+va3 a3_x 0 0
+va4 a4_x 0 0
+vd0 d0_x 0 0
+vd1 d1_x 0 0
+vd2 d2_x 0 0
+vd3 d3_x 0 0
+.include $ROOT/bench/drivers.inc
+
+* The operating point is not trusted for the cells, so the current is taken
+* from the end of a transient that starts from the set states.
+.option method=gear
+.tran 1n 200n
+
+.control
+save i(vcore)
+run
+meas tran icore avg i(vcore) from=100n to=200n
+let leakage_na = -icore*1e9
+echo "leakage_na = $&leakage_na"
+.endc
+.end
