@@ -5,7 +5,7 @@ CELLS := cb_bitcell cb_inlatch cb_nand2 cb_nand3 cb_inv cb_wldrv cb_precharge cb
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists logic test signoff macro clean
+.PHONY: all netlists logic test signoff macro check clean
 
 all: netlists
 
@@ -32,8 +32,16 @@ test: netlists
 macro: netlists
 	signoff sim signoff/cutover_bank.toml macro --corner tt
 
+# SIGN-OFF
+# Every configuration in signoff/ runs whole; pending items are printed with the verdict.
 signoff: netlists
-	signoff run signoff/cutover_bank.toml
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "pending items of signoff/pending:"; cat signoff/pending; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+check: test signoff
 
 clean:
 	rm -rf $(BUILD)

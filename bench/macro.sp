@@ -30,8 +30,8 @@ xdlat1 lat_x lat_n aon 0 cb_inv
 xdlat2 lat_n lat aon 0 cb_inv
 .include $ROOT/bench/drivers.inc
 
-.option method=gear
-.tran 200p 800n
+.option klu
+.tran 500p 800n
 
 .control
 save v(aon) v(core) v(lat) v(wle) v(q0) v(q1) v(q2) v(q3)
@@ -50,7 +50,7 @@ let errors = 0
 let access_fast = 0
 let access_low = 0
 let k = 0
-while k < 16
+while k lt 16
   let n = reads[k]
   set nn = "$&n"
   meas tran tlat when v(lat)=$&pinhalf fall=$nn
@@ -59,23 +59,23 @@ while k < 16
   let valid = 0.9*rail
   let bad = 0
   let b = 0
-  while b < 4
+  while b lt 4
     set bb = "$&b"
     meas tran sample find v(q$bb) at=$&tlat
     let idx = 4*k + b
     let want = expect[idx]
-    let got = sample > rail/2
-    if got <> want
+    let got = sample gt rail/2
+    if got ne want
       let bad = 1
     end
-    if want = 1
+    if want eq 1
       let tq = -1
       meas tran tq when v(q$bb)=$&valid rise=1 td=$&twle
       let delay = tq - twle
-      if tq < twle
+      if tq lt twle
         let bad = 1
       end
-      if fastmode[k] = 1
+      if fastmode[k] eq 1
         let access_fast = max(access_fast, delay)
       else
         let access_low = max(access_low, delay)

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The table keeps each failing case they showed,
+the fix taken into the design and the test or run that covers it in this
+project. Cases marked pending are covered by a part that is not built yet and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Write polarity unstated. With the DL stack on D, a written 1 would read back as 0 through Q = not DLB.
+     - serious
+     - The DLB stack is gated by D and the DL stack by D_b, so writing a 1 pulls DLB low.
+     - ``macro`` bench, complementary words read back (rows function_typical and function)
+   * - R2
+     - Requests registered only in IDLE gave 5-tick and 17-tick accesses.
+     - serious
+     - cb_seq also registers req and we on the last LAT tick and goes from LAT straight to PRE while req is high and the mode is unchanged.
+     - ``tests/logic/cb_seq_tb.sv``: 4 accesses in 16 ticks (fast) and 64 ticks (low); the ``macro`` bench runs back to back
+   * - R3
+     - An address bit moving during a write wordline switches the wordline and writes an unaddressed word.
+     - serious
+     - cb_inlatch holds A and D from PRE falling to the next PRE.
+     - ``macro`` bench: the client moves A and D one tick after PRE falls, in the middle of every fast-mode wordline, and every word reads back
+   * - R4
+     - A write stack sized for a 10 fF data line misses the write ratio.
+     - serious
+     - Stack devices of 4 um with a 3 um mux, data line and bitline carried at 35 fF each.
+     - ``column_fast`` and ``column_low`` at sf_cold (rows write_ratio_fast, write_ratio_low)
+   * - R5
+     - Power with the sized column lies close to the limit when the stack gates toggle on reads.
+     - serious
+     - EN is WLE and WE, formed in cb_write, so the stack gates stay still on reads.
+     - ``power`` bench (row power_fast)
+   * - R6
+     - Fixed restore and write targets ignore that the decoder is 1.9 times slower at 0.855 V.
+     - serious
+     - Both ratios are taken against the decoder path measured in the same bench and mode.
+     - ``column_low`` at every corner (rows restore_ratio_low, write_ratio_low)
+   * - R7
+     - Macro-sized runs overfill the CI time.
+     - serious
+     - Seven macro-sized runs, ramps of 50 ns, faults aimed at the column benches.
+     - CPU-time table in the README and the CI run time
+   * - R8
+     - The model's agreement could be taken against the same runs that feed it.
+     - minor
+     - The reference is one end-to-end transistor read on the column bench circuit.
+     - pending, the model is not built yet
+   * - R9
+     - The return from vlow to vdd was never run.
+     - minor
+     - The macro bench ramps back to vdd and reads in fast mode.
+     - ``macro`` bench, last group of reads
+   * - R10
+     - Restore is tightest at fs_hot.
+     - minor
+     - Restore budgeted at fs_hot.
+     - ``column_fast`` and ``column_low`` at fs_hot
+   * - R11
+     - Read SNM budgeted at ss_cold only, while mismatch costs about 45 mV.
+     - minor
+     - Read SNM checked at every corner over 50 samples.
+     - ``snm`` bench at every corner (row read_snm)
+   * - R12
+     - A and D were given no hold time after PRE falls. A client that moves them on the edge that ends PRE races the latch closing, and one that moves them as soon as a request is taken changes them while the latch is still open.
+     - serious
+     - A and D must be held from the edge that takes the request until one tick after PRE falls, as the README's port table states.
+     - ``macro`` bench: the client changes A and D exactly one tick after PRE falls, in both modes
+
+The plan left two choices to the design without a failing case. The EN device
+sits next to the data line in every stack, and the power and leakage benches
+start every cell from a set state (``spice/cb_macro_states.spice``).
