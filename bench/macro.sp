@@ -11,7 +11,9 @@ vaon aon 0 {vdd}
 vcore core 0 pwl(0 {vdd} 120n {vdd} 170n {vlow} 680n {vlow} 730n {vdd})
 
 * CLOCK AND RESET
-vclk clk_a 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+* Slow clock edges keep the steps that follow each breakpoint long. The bridge
+* switches at mid-swing, so the phases keep their exact spacing.
+vclk clk_a 0 pulse(0 {vdd} 1.25n 0.4n 0.4n 0.85n 2.5n)
 vrst rst_a 0 pwl(0 0 4n 0 4.05n {vdd})
 aclk [clk_a rst_a] [clk_d rst_d] clkbridge
 .model clkbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 // Bench client that runs the cutover sequence through the sequencer.
 
 module cb_macro_client (
