@@ -5,35 +5,35 @@ V {}
 S {}
 E {}
 T {ENABLE, EN = WLE AND WE} -700 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -300 0 0 {name=MPEA w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -300 0 0 {name=MPEA w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {gating by WE keeps the wide stack gates still on reads} -660 -350 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -680 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -680 -300 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -720 -300 0 0 {name=l3 lab=WLE}
 C {devices/lab_pin.sym} -680 -270 0 0 {name=l4 lab=enb}
-C {sg13g2_pr/sg13_lv_pmos.sym} -550 -300 0 0 {name=MPEB w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -550 -300 0 0 {name=MPEB w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -530 -330 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -530 -300 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} -570 -300 0 0 {name=l7 lab=WE}
 C {devices/lab_pin.sym} -530 -270 0 0 {name=l8 lab=enb}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 -180 0 0 {name=MNEA w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -180 0 0 {name=MNEA w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {WLE next to the output, it arrives last} -580 -230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -600 -210 0 0 {name=l9 lab=enb}
 C {devices/lab_pin.sym} -640 -180 0 0 {name=l10 lab=WLE}
 C {devices/lab_pin.sym} -600 -180 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -600 -150 0 0 {name=l12 lab=ne}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 -80 0 0 {name=MNEB w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -80 0 0 {name=MNEB w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -600 -110 0 0 {name=l13 lab=ne}
 C {devices/lab_pin.sym} -640 -80 0 0 {name=l14 lab=WE}
 C {devices/lab_pin.sym} -600 -80 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -600 -50 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPEN w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives four EN gates of the stacks, about 25 fF} -360 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPEN w=6.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives four EN gates of the stacks, about 25 fF, fast enough for the write ratio at ff_hot} -360 -350 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -380 -330 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l19 lab=enb}
 C {devices/lab_pin.sym} -380 -270 0 0 {name=l20 lab=en}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNEN w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNEN w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l21 lab=en}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l22 lab=enb}
 C {devices/lab_pin.sym} -380 -200 0 0 {name=l23 lab=VSS}

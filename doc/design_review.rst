@@ -34,7 +34,7 @@ stand in ``signoff/pending``.
    * - R4
      - A write stack sized for a 10 fF data line misses the write ratio.
      - serious
-     - Stack devices of 4 um with a 3 um mux, data line and bitline carried at 35 fF each.
+     - Stack devices of 4 um with a 3 um mux NMOS, and an EN driver sized for ff_hot, where the ratio binds here.
      - ``column_fast`` and ``column_low`` at sf_cold (rows write_ratio_fast, write_ratio_low)
    * - R5
      - Power with the sized column lies close to the limit when the stack gates toggle on reads.

@@ -24,7 +24,37 @@ Cutover-Bank is a 32-word by 4-bit SRAM macro on IHP SG13G2 (sg13_lv devices, lo
 
 All figures are from the schematic with estimated wire loads (the kit's `cparasitic`); nothing is drawn or extracted yet. Each comes from `signoff run signoff/cutover_bank.toml`, which runs the named bench at every corner and, for the SNM rows, over 50 fixed-seed mismatch samples.
 
-RESULTS_TABLE
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| function_typical, function (words read back wrong in the cutover sequence) | 0 | 0 | every corner | met |
+| read_access_fast | at most 5 ns | 1.918 ns | ss_cold | met |
+| read_access_low | at most 15 ns | 5.112 ns | ss_cold | met |
+| restore_ratio_fast | below 1.0 | 0.628 | fs_hot | met |
+| restore_ratio_low | below 1.0 | 0.327 | fs_hot | met |
+| write_ratio_fast | below 1.0 | 0.890 | ff_hot | met |
+| write_ratio_low | below 1.0 | 0.459 | ff_hot | met |
+| read_snm (worst of 50 samples) | at least 60 mV | 117.7 mV | fs_hot | met |
+| write_snm (worst of 50 samples) | at least 200 mV | 314.2 mV | sf_cold | met |
+| power_fast | at most 150 uW | 143.3 uW | tt | met |
+| standby_leakage (stretch) | at most 500 nA | 569.6 nA | ff_hot | missed |
+| model, logic and flow rows | | | | not built, pending |
+
+The column benches also print the figures behind the ratios. The decoder path runs from the latch output to the wordline at 50%, restore from the PRE pin to 90% of the rail, write from the WLE pin to 10% of the rail at the far-row cell, and the precharge margin from both precharge gates at 90% of the rail to the first wordline at 10%.
+
+| Corner | Mode | Decoder (ns) | Restore (ns) | Write (ns) | Precharge margin (ns) |
+|---|---|---|---|---|---|
+| tt | fast | 0.347 | 0.213 | 0.259 | 0.083 |
+| ss_cold | fast | 0.551 | 0.321 | 0.379 | 0.156 |
+| ff_hot | fast | 0.248 | 0.154 | 0.221 | 0.052 |
+| sf_cold | fast | 0.437 | 0.248 | 0.334 | 0.121 |
+| fs_hot | fast | 0.433 | 0.272 | 0.320 | 0.108 |
+| tt | low | 0.707 | 0.204 | 0.297 | 0.160 |
+| ss_cold | low | 1.259 | 0.336 | 0.488 | 0.358 |
+| ff_hot | low | 0.459 | 0.136 | 0.211 | 0.082 |
+| sf_cold | low | 0.901 | 0.243 | 0.387 | 0.233 |
+| fs_hot | low | 0.779 | 0.255 | 0.339 | 0.169 |
+
+Read access is taken from the WLE pin to Q at 90% of the rail, worst over every bit that reads a 1, in the macro bench. The macro bench takes its 400 MHz clock from a slow-edged source through a bridge and runs the sequencer and the client in Icarus through `d_cosim`.
 
 ## Running it
 
@@ -83,4 +113,13 @@ A and D must be valid from the clock edge that takes the request until one tick 
 
 ## CPU time
 
-CPU_TABLE
+Seconds of one core for each bench at each corner, measured with `/usr/bin/time` around `signoff sim signoff/cutover_bank.toml BENCH --corner CORNER`, one corner after another, on the design just before the write-enable gates were widened (see doc/notes). Every ngspice run uses one thread. The snm figure covers its 50 samples, and power and leakage run only at the corner of their row. The whole `signoff run` took 5 min 10 s of wall time on 8 cores.
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| macro | 277 | 270 | 263 | 259 | 261 |
+| column_fast | 20 | 21 | 18 | 18 | 17 |
+| column_low | 23 | 25 | 20 | 20 | 23 |
+| snm | 34 | 36 | 35 | 34 | 32 |
+| power | 70 |  |  |  |  |
+| leakage |  |  | 11 |  |  |
