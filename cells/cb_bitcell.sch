@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 320 20 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 320 50 0 0 {name=l16 lab=VSS}
 T {ACCESS} -180 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=MPG1 w=0.20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sets read current, about 40 uA at ss_cold and 1.08 V} -60 170 0 0 0.15 0.15 {}
+T {half the pull-down width, so the cell ratio is 2} -60 170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -80 170 0 0 {name=l17 lab=BL}
 C {devices/lab_pin.sym} -120 200 0 0 {name=l18 lab=WL}
 C {devices/lab_pin.sym} -80 200 0 0 {name=l19 lab=VSS}

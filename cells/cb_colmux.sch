@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -380 -200 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -380 -170 0 0 {name=l8 lab=VSS}
 T {COLUMN 0, SELECTED BY A0 LOW} 0 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=MNBL0 w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {passes the write low, sized with the stack for the write ratio at sf_cold} 140 -350 0 0 0.15 0.15 {}
+T {passes the write low, sized with the stack for the fast-mode write ratio} 140 -350 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l9 lab=BL0}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l10 lab=a0b}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l11 lab=VSS}

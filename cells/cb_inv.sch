@@ -11,7 +11,7 @@ C {devices/lab_pin.sym} 20 -100 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l4 lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives four NAND3 inputs and a row of wire in 0.1 ns} 40 10 0 0 0.15 0.15 {}
+T {sized for four NAND3 inputs and a predecode wire} 40 10 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l5 lab=Y}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l7 lab=VSS}

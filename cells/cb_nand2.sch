@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 120 -100 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l7 lab=B}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l8 lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MNA w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two in series, twice the inverter NMOS} 40 -10 0 0 0.15 0.15 {}
+T {two in series at the inverter NMOS width, the inverter after it restores the edge} 40 -10 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 10 0 0 {name=l9 lab=Y}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l10 lab=A}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l11 lab=VSS}

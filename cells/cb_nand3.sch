@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 220 -100 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l11 lab=C}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l12 lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MNC w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three in series, three times the inverter NMOS} 40 110 0 0 0.15 0.15 {}
+T {three in series, 1.5 times the inverter NMOS to keep the WLE and predecode loads low} 40 110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 10 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l14 lab=C}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l15 lab=VSS}

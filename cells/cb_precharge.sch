@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -420 40 0 0 {name=l14 lab=FAST}
 C {devices/lab_pin.sym} -380 40 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -380 70 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 180 0 0 {name=MPS1 w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND of PRE and slow, wide PRE pull-up turns the second leg off as fast as the first} -460 130 0 0 0.15 0.15 {}
+T {NAND of PRE and slow, its wide PRE pull-up turns the second leg off ahead of the wordline} -460 130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -480 150 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} -520 180 0 0 {name=l19 lab=PRE}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the NMOS, rises the far wordline within 0.2 ns} 40 -150 0 0 0.15 0.15 {}
+T {twice the NMOS for equal edges} 40 -150 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l4 lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {21 fF of access gates and wire, and holds unselected rows low} 40 10 0 0 0.15 0.15 {}
+T {drives 21 fF of access gates and wire, and holds unselected rows low} 40 10 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l5 lab=Y}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l7 lab=VSS}

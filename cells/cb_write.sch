@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 80 -300 0 0 {name=l42 lab=en}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l44 lab=n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MND1 w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack widths set the write ratio at sf_cold, one leg} 140 -230 0 0 0.15 0.15 {}
+T {stack widths set the fast-mode write ratio, one leg} 140 -230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l45 lab=n1}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l46 lab=D}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l47 lab=VSS}

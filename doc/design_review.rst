@@ -34,8 +34,8 @@ stand in ``signoff/pending``.
    * - R4
      - A write stack sized for a 10 fF data line misses the write ratio.
      - serious
-     - Stack devices of 4 um with a 3 um mux NMOS, and an EN driver sized for ff_hot, where the ratio binds here.
-     - ``column_fast`` and ``column_low`` at sf_cold (rows write_ratio_fast, write_ratio_low)
+     - Stack devices of 4 um behind a 3 um mux NMOS, and an EN driver widened for ff_hot, where the fast-mode ratio binds in this design.
+     - ``column_fast`` and ``column_low`` at every corner (rows write_ratio_fast, write_ratio_low)
    * - R5
      - Power with the sized column lies close to the limit when the stack gates toggle on reads.
      - serious
