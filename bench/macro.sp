@@ -69,18 +69,19 @@ while k lt 16
     let got = sample gt rail/2
     if got ne want
       let bad = 1
-    end
-    if want eq 1
-      let tq = -1
-      meas tran tq when v(q$bb)=$&valid rise=1 td=$&twle
-      let delay = tq - twle
-      if tq lt twle
-        let bad = 1
-      end
-      if fastmode[k] eq 1
-        let access_fast = max(access_fast, delay)
-      else
-        let access_low = max(access_low, delay)
+    else
+      if want eq 1
+        let tq = -1
+        meas tran tq when v(q$bb)=$&valid rise=1 td=$&twle
+        let delay = tq - twle
+        if tq lt twle
+          let bad = 1
+        end
+        if fastmode[k] eq 1
+          let access_fast = max(access_fast, delay)
+        else
+          let access_low = max(access_low, delay)
+        end
       end
     end
     let b = b + 1
@@ -91,8 +92,11 @@ end
 
 let read_access_fast_ns = access_fast*1e9
 let read_access_low_ns = access_low*1e9
+* Access times stand only when every word read back, because a wrong bit has no valid edge.
 echo "errors = $&errors"
-echo "read_access_fast_ns = $&read_access_fast_ns"
-echo "read_access_low_ns = $&read_access_low_ns"
+if errors eq 0
+  echo "read_access_fast_ns = $&read_access_fast_ns"
+  echo "read_access_low_ns = $&read_access_low_ns"
+end
 .endc
 .end
