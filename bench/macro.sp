@@ -27,7 +27,7 @@ apins [pre_d wle_d we_d fast_d lat_d a0_d a1_d a2_d a3_d a4_d d0_d d1_d d2_d d3_
 
 * PIN DRIVERS
 * The client's A and D logic runs from the core rail, so its levels follow the ramps.
-vclient client 0 pwl(0 {vdd} 120n {vdd} 170n {vlow} 680n {vlow} 730n {vdd})
+vclient client core 0
 xdlat1 lat_x lat_n aon 0 cb_inv
 xdlat2 lat_n lat aon 0 cb_inv
 .include $ROOT/bench/drivers.inc
