@@ -5,9 +5,9 @@ CELLS := cb_bitcell cb_inlatch cb_nand2 cb_nand3 cb_inv cb_wldrv cb_precharge cb
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists logic test signoff macro check clean
+.PHONY: all netlists layout logic test signoff macro check crossings clean
 
-all: netlists
+all: netlists layout
 
 # SCHEMATICS
 # xschem exits 1 with no netlist where HOME has no .xschem, so each run gets one.
@@ -19,6 +19,29 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 netlists: $(NETLISTS) $(BUILD)/logic/macro_client.vvp
+
+# LAYOUT
+BLOCKS := cb_bitcell cb_precharge cb_colmux cb_write cb_dout
+LAYOUTS := $(BLOCKS) cb_colslice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic waits at its prompt when a script fails, so its input is closed, and
+# the old GDS goes first so that a failed script leaves none.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# The slice places the blocks from their .mag files.
+$(BUILD)/layout/cb_colslice.gds: $(BLOCKS:%=$(BUILD)/layout/%.gds)
+
+# A row of three slices, extracted flat for the bitline loads of the middle one.
+$(BUILD)/layout/row/cb_colslice_row.spice: layout/cb_colslice_row.tcl $(BUILD)/layout/cb_colslice.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/row/cb_colslice_row.spice
 
 # LOGIC
 logic:
@@ -34,7 +57,7 @@ macro: netlists
 
 # SIGN-OFF
 # Every configuration in signoff/ runs whole; pending items are printed with the verdict.
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "pending items of signoff/pending:"; cat signoff/pending; \
@@ -42,6 +65,11 @@ signoff: netlists
 	done
 
 check: test signoff
+
+# CROSSINGS
+# Outside CI, recorded in doc/crossings.md.
+crossings: netlists layout
+	bash bench/crossings.sh $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

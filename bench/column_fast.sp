@@ -1,6 +1,7 @@
 * Cutover-Bank column, fast mode: decoder path, restore and write discharge
+.param vaon={vdd}
 .param vcore={vdd}
-.param fastpin={vdd}
+.param fastpin={vaon}
 .param tick=2.5n
 .param tpre=2.5n
 .param twl=5n

@@ -1,4 +1,5 @@
 * Cutover-Bank column, low mode: decoder path, restore and write discharge with the second legs on
+.param vaon={vdd}
 .param vcore={vlow}
 .param fastpin=0
 .param tick=10n

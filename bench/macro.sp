@@ -1,6 +1,5 @@
 * Cutover-Bank macro: cutover sequence on the sequencer's phases
 .include $ROOT/spice/cb_decoder.spice
-.include $ROOT/spice/cb_colslice.spice
 .include $ROOT/spice/cb_macro.spice
 .param vcell={vdd}
 .include $ROOT/spice/cb_macro_states.spice
@@ -31,6 +30,7 @@ vclient client core 0
 xdlat1 lat_x lat_n aon 0 cb_inv
 xdlat2 lat_n lat aon 0 cb_inv
 .include $ROOT/bench/drivers.inc
+.include $ROOT/bench/pin_rails.inc
 
 .option klu
 .tran 500p 800n

@@ -11,25 +11,25 @@ C {devices/lab_pin.sym} -380 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l3 lab=PRE}
 C {devices/lab_pin.sym} -380 -270 0 0 {name=l4 lab=pg1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNPH w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {turns the first leg on at the start of PRE} -360 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNPH w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns the first leg on at the start of PRE; wide, so a PRE high 0.24 V below the core overrides MPPH, which is then barely off} -360 -250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l5 lab=pg1}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l6 lab=PRE}
 C {devices/lab_pin.sym} -380 -200 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -380 -170 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -60 0 0 {name=MPFS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {speed pin inverter, static over an access} -360 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -60 0 0 {name=MPFS w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {speed pin inverter, NMOS-heavy so a FAST high below the core still pulls slow to ground} -360 -110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -380 -90 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -380 -60 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} -420 -60 0 0 {name=l11 lab=FAST}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=l12 lab=slow}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=MNFS w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=MNFS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 10 0 0 {name=l13 lab=slow}
 C {devices/lab_pin.sym} -420 40 0 0 {name=l14 lab=FAST}
 C {devices/lab_pin.sym} -380 40 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -380 70 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 180 0 0 {name=MPS1 w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND of PRE and slow, its wide PRE pull-up turns the second leg off ahead of the wordline} -460 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 180 0 0 {name=MPS1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND of PRE and slow, small, because the low mode leaves ample time and PRE gate width is pin charge} -460 130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -480 150 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} -520 180 0 0 {name=l19 lab=PRE}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -280 150 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -280 180 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} -320 180 0 0 {name=l23 lab=slow}
 C {devices/lab_pin.sym} -280 210 0 0 {name=l24 lab=pg2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MNS1 w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MNS1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 270 0 0 {name=l25 lab=pg2}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l26 lab=PRE}
 C {devices/lab_pin.sym} -380 300 0 0 {name=l27 lab=VSS}

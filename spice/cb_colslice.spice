@@ -12,9 +12,4 @@ xcell1 BL1 BLB1 WLF VDD VSS cb_bitcell
 xmux BL0 BLB0 BL1 BLB1 A0 dl dlb VDD VSS cb_colmux
 xwr dl dlb D WE WLE FAST VDD VSS cb_write
 xout dlb Q VDD VSS cb_dout
-
-* DATA LINE WIRES
-* About 20 um of Metal2 from the mux to the stacks and the buffer.
-xcdl dl VSS cparasitic c=4f
-xcdlb dlb VSS cparasitic c=4f
 .ends cb_colslice

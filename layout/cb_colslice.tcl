@@ -1,0 +1,127 @@
+# Coordinates are in um from the lower-left corner; column 1 mirrors column 0 about x = 2.74.
+set width 5.48
+set root [pwd]
+file mkdir $root/build/layout
+addpath $root/build/layout
+
+# Abutment box and labels of a drawn block, read from its .mag file in 5 nm units
+proc block_text {name} {
+    global root
+    set file [open $root/build/layout/$name.mag]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc block_height {name} {
+    if {![regexp {string FIXED_BBOX 0 0 \d+ (\d+)} [block_text $name] -> top]} {
+        error "$name has no abutment box"
+    }
+    return [expr {$top / 200.0}]
+}
+
+proc label_y {name net} {
+    if {![regexp "rlabel metal3 \[-0-9\]+ (\[-0-9\]+) \[-0-9\]+ \[-0-9\]+ \[0-9\]+ $net\n" [block_text $name] -> y]} {
+        error "$name has no Metal3 label $net"
+    }
+    return [expr {$y / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Place a block with its lower-left corner at (x, y), mirrored left-right when asked
+proc place {name instance x y mirrored} {
+    box values $x $y $x $y
+    if {$mirrored} {
+        getcell $name h child 0 0 parent $x $y
+    } else {
+        getcell $name child 0 0 parent $x $y
+    }
+    identify $instance
+}
+
+drc off
+# A cell saved by an earlier run would keep its old shapes, so it goes first.
+file delete -force $root/build/layout/cb_colslice.mag
+load cb_colslice -silent
+erase *
+
+# STACK, BOTTOM UP
+set dout_y 0
+set write_y [expr {$dout_y + [block_height cb_dout]}]
+set mux_y [expr {$write_y + [block_height cb_write]}]
+set cell_y [expr {$mux_y + [block_height cb_colmux]}]
+set pre_y [expr {$cell_y + [block_height cb_bitcell]}]
+set height [expr {$pre_y + [block_height cb_precharge]}]
+
+place cb_dout xout 0 $dout_y 0
+place cb_write xwr 0 $write_y 0
+place cb_colmux xmux 0 $mux_y 0
+place cb_bitcell xcell0 0 $cell_y 0
+place cb_bitcell xcell1 $width $cell_y 1
+place cb_precharge xpre0 0 $pre_y 0
+place cb_precharge xpre1 $width $pre_y 1
+
+# D THROUGH THE OUTPUT BUFFER
+rect metal2 2.34 $dout_y 2.54 $write_y
+
+# METAL4 STRAPS
+# Supplies run the full height; each block lands on them through its own via stacks.
+foreach {x net} {0.82 VSS 4.66 VSS 1.92 VDD 3.56 VDD} {
+    rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+}
+
+# FAST reaches the precharge line from the write block's line.
+set fast_write [expr {$write_y + [label_y cb_write FAST]}]
+set fast_pre [expr {$pre_y + [label_y cb_precharge FAST]}]
+foreach x {1.37 4.11} {
+    rect metal4 [expr {$x - 0.10}] [expr {$fast_write - 0.10}] [expr {$x + 0.10}] [expr {$fast_pre + 0.10}]
+}
+
+# PORTS
+# Each label sits on a small piece of metal of the top cell over the block's own wire.
+set ports [list \
+    BL0 metal2 0.27 [expr {$height - 0.10}] \
+    BLB0 metal2 2.47 [expr {$height - 0.10}] \
+    BL1 metal2 5.21 [expr {$height - 0.10}] \
+    BLB1 metal2 3.01 [expr {$height - 0.10}] \
+    WLF metal3 0.40 [expr {$cell_y + 0.44}] \
+    PRE metal3 0.40 [expr {$pre_y + [label_y cb_precharge PRE]}] \
+    FAST metal3 0.40 $fast_pre \
+    A0 metal3 0.40 [expr {$mux_y + [label_y cb_colmux A0]}] \
+    D metal2 2.44 0.10 \
+    WE metal3 0.40 [expr {$write_y + [label_y cb_write WE]}] \
+    WLE metal3 0.40 [expr {$write_y + [label_y cb_write WLE]}] \
+    Q metal2 3.04 0.10 \
+    VDD metal4 1.92 [expr {$height / 2}] \
+    VSS metal4 0.82 [expr {$height / 2}]]
+set index 0
+foreach {name layer x y} $ports {
+    rect $layer [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    box values $x $y $x $y
+    label $name center $layer
+    port make [incr index]
+}
+
+# Abutment box in internal units
+box values 0 0 $width $height
+units internal
+property FIXED_BBOX [box values]
+units microns
+
+select top cell
+drc on
+drc style drc(full)
+drc check
+drc catchup
+puts "magic drc count: [drc list count total]"
+puts [format "slice size: %.2f x %.2f um" $width $height]
+
+cd $root/build/layout
+save cb_colslice
+cd $root
+gds write $root/build/layout/cb_colslice.gds
+quit -noprompt

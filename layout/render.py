@@ -1,0 +1,26 @@
+# Usage: klayout -zz -r layout/render.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+import os
+
+import pya
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")
+SHOWN = {1, 5, 6, 8, 10, 19, 29, 30, 31, 49, 50}    # Activ, GatPoly, Cont, Metal1-4, vias, NWell
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(TECH, "sg13g2.lyp"))
+view.max_hier()
+
+# Implants, markers and fill hide the devices, so only wells, diffusion, poly and wiring show.
+for layer in view.each_layer():
+    layer.visible = layer.source_layer in SHOWN and layer.source_datatype == 0
+
+view.zoom_fit()
+pixels = int(globals().get("width", 600))
+box = view.active_cellview().cell.dbbox()
+height = int(pixels * box.height() / box.width())
+view.save_image(png, pixels, height)
+print(f"wrote {png}, {pixels} x {height}")
