@@ -34,15 +34,23 @@ aon120.tt.leakage         leakage     tt     --at vidle=1.32 --at vaon=1.2 --at 
 
 # RUNS
 # One signoff sim per case, eight at a time, each in a folder of its own.
-echo "$cases" | grep -v '^$' | xargs -P 8 -L 1 bash -c \
-    'name=$0; bench=$1; corner=$2; shift 3
-     signoff sim '"$config"' "$bench" --corner "$corner" "$@" --out '"$out"'/$name > '"$out"'/$name.log 2>&1 \
-       || echo "run failed: $name" >> '"$out"'/failures.txt'
+run_case() {
+    local name=$1 bench=$2 corner=$3
+    shift 3
+    signoff sim "$config" "$bench" --corner "$corner" "$@" --out "$out/$name" > "$out/$name.log" 2>&1 \
+        || echo "run failed: $name" >> "$out/failures.txt"
+}
+while read -r name bench corner extra; do
+    [ -n "$name" ] || continue
+    while [ "$(jobs -r | wc -l)" -ge 8 ]; do wait -n; done
+    run_case "$name" "$bench" "$corner" $extra &
+done <<< "$cases"
+wait
 
 # SUMMARY
 for log in "$out"/*.log; do
     echo "== $(basename "$log" .log)"
-    grep -E '^row |^[a-z_]+ [a-z_0-9]+.*: ' "$log" | grep -E '^row ' || echo "no row printed"
+    grep '^row ' "$log" || echo "no row printed"
 done > "$out/summary.txt"
 cat "$out/summary.txt"
 if [ -s "$out/failures.txt" ]; then cat "$out/failures.txt"; exit 1; fi

@@ -77,6 +77,10 @@ stand in ``signoff/pending``.
      - A and D must be held from the edge that takes the request until one tick after PRE falls, as the README's port table states.
      - ``macro`` bench: the client changes A and D exactly one tick after PRE falls, in both modes
 
+The plan left two choices to the design without a failing case. The EN device
+sits next to the data line in every stack, and the power and leakage benches
+start every cell from a set state (``spice/cb_macro_states.spice``).
+
 Review of the first circuit
 ---------------------------
 
@@ -97,12 +101,12 @@ column waveforms at ff_hot and the macro waveforms at ss_cold.
      - The decoder reference was the worst of eight paths, four of them a wordline switching off. On the select path alone the fast write ratio at ff_hot was 1.044.
      - serious
      - The reference is the worst select path (a wordline rising, both predecoders, both address edges); the deselect paths are printed as ``deselect_ns``. The second write leg has its own enable, so EN drives only the first leg, and the first-leg EN and DATA devices are 5 um.
-     - ``column_fast`` at every corner (row write_ratio_fast), schematic and extracted slice
+     - ``column_fast`` at every corner on the extracted slice (row write_ratio_fast, worst 0.772 at ff_hot)
    * - R14
      - The power bench counted the core rail only and said nothing of the charge drawn through the pins.
      - serious
      - ``power_uw`` is core-rail power. The bench also prints ``pin_charge_uw`` (loaded drivers on their own rails against an unloaded copy) and the capacitance of each pin, which the README gives.
-     - ``power`` bench, rows power_fast and pin_charge (at most 36.21 uW, the first circuit's value)
+     - ``power`` bench, rows power_fast and pin_charge (at most 36.21 uW, the first circuit's value; 33.45 uW extracted)
    * - R15
      - Nothing guarded the precharge-off margin.
      - minor
@@ -122,13 +126,9 @@ column waveforms at ff_hot and the macro waveforms at ss_cold.
      - A phase input from a 1.08 V always-on rail under a 1.32 V core gave a fast write ratio of 1.21 and a restore ratio of 0.97.
      - serious
      - NMOS-heavy first stages on PRE, WLE and FAST, with PMOS widths taken down so that the pins carry no more gate.
-     - rows write_ratio_fast_aon_low and restore_ratio_fast_aon_low (column_fast, ff_hot, ``vaon = 1.08``); the crossing runs of ``doc/crossings.md``
+     - rows write_ratio_fast_aon_low and restore_ratio_fast_aon_low (column_fast, ff_hot, ``vaon = 1.08``: 0.890 and 0.707 extracted); the column and leakage crossing runs of ``doc/crossings.md``
    * - R19
      - CPU time was given in seconds from one machine.
      - minor
      - The README gives each bench as a ratio to column_fast at the same corner, from one run.
      - the README's CPU table
-
-The plan left two choices to the design without a failing case. The EN device
-sits next to the data line in every stack, and the power and leakage benches
-start every cell from a set state (``spice/cb_macro_states.spice``).

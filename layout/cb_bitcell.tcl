@@ -2,8 +2,7 @@
 set width 2.74
 set height 2.38
 set centre [expr {$width / 2}]
-set root [pwd]
-file mkdir $root/build/layout
+source [file join [pwd] layout common.tcl]
 
 proc rect {layer x1 y1 x2 y2} {
     global centre
@@ -23,10 +22,7 @@ proc pin {name layer x y} {
     label $name center $layer
 }
 
-drc off
-# A cell saved by an earlier run would keep its old shapes, so it goes first.
-file delete -force $root/build/layout/cb_bitcell.mag
-load cb_bitcell -silent
+open_cell cb_bitcell
 box values 0 0 $width $height
 erase *
 
@@ -134,21 +130,5 @@ foreach {name layer x y} [list \
 pin Q metal1 -0.69 1.40
 pin QB metal1 0.69 1.40
 
-# Abutment box in internal units, without the rails and wells that overhang it
-box values 0 0 $width $height
-units internal
-property FIXED_BBOX [box values]
-units microns
-
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-
-cd $root/build/layout
-save cb_bitcell
-cd $root
-gds write $root/build/layout/cb_bitcell.gds
+close_cell cb_bitcell $width $height
 quit -noprompt

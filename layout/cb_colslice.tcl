@@ -1,7 +1,6 @@
 # Coordinates are in um from the lower-left corner; column 1 mirrors column 0 about x = 2.74.
 set width 5.48
-set root [pwd]
-file mkdir $root/build/layout
+source [file join [pwd] layout common.tcl]
 addpath $root/build/layout
 
 # Abutment box and labels of a drawn block, read from its .mag file in 5 nm units
@@ -27,11 +26,6 @@ proc label_y {name net} {
     return [expr {$y / 200.0}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Place a block with its lower-left corner at (x, y), mirrored left-right when asked
 proc place {name instance x y mirrored} {
     box values $x $y $x $y
@@ -43,10 +37,7 @@ proc place {name instance x y mirrored} {
     identify $instance
 }
 
-drc off
-# A cell saved by an earlier run would keep its old shapes, so it goes first.
-file delete -force $root/build/layout/cb_colslice.mag
-load cb_colslice -silent
+open_cell cb_colslice
 erase *
 
 # STACK, BOTTOM UP
@@ -106,22 +97,6 @@ foreach {name layer x y} $ports {
     port make [incr index]
 }
 
-# Abutment box in internal units
-box values 0 0 $width $height
-units internal
-property FIXED_BBOX [box values]
-units microns
-
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
 puts [format "slice size: %.2f x %.2f um" $width $height]
-
-cd $root/build/layout
-save cb_colslice
-cd $root
-gds write $root/build/layout/cb_colslice.gds
+close_cell cb_colslice $width $height
 quit -noprompt

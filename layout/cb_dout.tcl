@@ -1,61 +1,9 @@
 # Coordinates are in um from the lower-left corner of the slice.
 set width 5.48
 set height 5.22
-set root [pwd]
-file mkdir $root/build/layout
+source [file join [pwd] layout common.tcl]
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc pin {name layer x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name center $layer
-}
-
-# Row of contact cuts centred between x1 and x2, centred on y
-proc cuts {layer x1 x2 y} {
-    set count [expr {int(($x2 - $x1 + 0.18 + 1e-6) / 0.34)}]
-    set start [expr {($x1 + $x2 - $count * 0.34 + 0.18) / 2}]
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {$start + $index * 0.34}]
-        rect $layer $x [expr {$y - 0.08}] [expr {$x + 0.16}] [expr {$y + 0.08}]
-    }
-}
-
-# Centre height of source/drain region k of a device drawn at y
-proc region {y k} {
-    return [expr {$y + 0.15 + 0.51 * $k}]
-}
-
-# Via stack from Metal1 to a Metal4 strap pad, 0.30 x 0.60 um, bottom at y.
-# Via2 sits at the other end of the pad from via1 and via3, so that no cuts stack.
-proc strap_landing {x y via1_low} {
-    if {$via1_low} {
-        set odd [expr {$y + 0.05}]
-        set even [expr {$y + 0.35}]
-    } else {
-        set odd [expr {$y + 0.35}]
-        set even [expr {$y + 0.05}]
-    }
-    rect metal1 [expr {$x - 0.125}] [expr {$odd - 0.05}] [expr {$x + 0.125}] [expr {$odd + 0.25}]
-    rect via1 [expr {$x - 0.10}] $odd [expr {$x + 0.10}] [expr {$odd + 0.20}]
-    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.60}]
-    rect via2 [expr {$x - 0.10}] $even [expr {$x + 0.10}] [expr {$even + 0.20}]
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.60}]
-    rect via3 [expr {$x - 0.10}] $odd [expr {$x + 0.10}] [expr {$odd + 0.20}]
-    rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.60}]
-}
-
-drc off
-# A cell saved by an earlier run would keep its old shapes, so it goes first.
-file delete -force $root/build/layout/cb_dout.mag
-load cb_dout -silent
+open_cell cb_dout
 box values 0 0 $width $height
 erase *
 
@@ -70,17 +18,8 @@ set nmos_y 3.19
 
 rect nwell -0.24 0.35 [expr {$width + 0.24}] 2.88
 
-foreach {name diffusion x y w fingers} $devices {
-    set length [expr {0.68 + 0.13 * $fingers + 0.38 * ($fingers - 1)}]
-    rect $diffusion $x $y [expr {$x + $w}] [expr {$y + $length}]
-    for {set k 0} {$k < $fingers} {incr k} {
-        set gate [expr {$y + 0.34 + 0.51 * $k}]
-        rect poly [expr {$x - 0.18}] $gate [expr {$x + $w + 0.18}] [expr {$gate + 0.13}]
-    }
-    set contact [expr {$diffusion eq "ndiff" ? "ndc" : "pdc"}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        cuts $contact [expr {$x + 0.07}] [expr {$x + $w - 0.07}] [region $y $k]
-    }
+foreach {name diffusion x y w count} $devices {
+    fingers $diffusion $x $y $w $count
 }
 
 # Taps: substrate under the VSS edge, n-well above the VDD edge
@@ -141,24 +80,5 @@ foreach {name layer x y} [list \
     port make [incr index]
 }
 
-# Abutment box in internal units, without the rails and wells that overhang it
-box values 0 0 $width $height
-units internal
-property FIXED_BBOX [box values]
-units microns
-
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-foreach {rule boxes} [drc listall why] {
-    puts "drc: $rule ([llength $boxes]): [lrange $boxes 0 2]"
-}
-
-cd $root/build/layout
-save cb_dout
-cd $root
-gds write $root/build/layout/cb_dout.gds
+close_cell cb_dout $width $height
 quit -noprompt

@@ -2,8 +2,7 @@
 set width 2.74
 set height 14.06
 set centre [expr {$width / 2}]
-set root [pwd]
-file mkdir $root/build/layout
+source [file join [pwd] layout common.tcl]
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -34,10 +33,7 @@ proc pin {name layer x y} {
     label $name center $layer
 }
 
-drc off
-# A cell saved by an earlier run would keep its old shapes, so it goes first.
-file delete -force $root/build/layout/cb_precharge.mag
-load cb_precharge -silent
+open_cell cb_precharge
 box values -1 -1 [expr {$width + 1}] [expr {$height + 1}]
 erase *
 
@@ -300,21 +296,5 @@ pin pg2 metal2 1.37 7.00
 pin slow metal1 1.48 12.50
 pin ns metal1 1.84 11.00
 
-# Abutment box in internal units, without the rails and wells that overhang it
-box values 0 0 $width $height
-units internal
-property FIXED_BBOX [box values]
-units microns
-
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-
-cd $root/build/layout
-save cb_precharge
-cd $root
-gds write $root/build/layout/cb_precharge.gds
+close_cell cb_precharge $width $height
 quit -noprompt

@@ -1,17 +1,7 @@
 # Coordinates are in um from the lower-left corner; the stacks' right half mirrors the left about x = 2.74.
 set width 5.48
 set height 20.95
-set root [pwd]
-file mkdir $root/build/layout
-
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
+source [file join [pwd] layout common.tcl]
 
 # Paint a shape and its mirror image about the slice centre
 proc pair {layer x1 y1 x2 y2} {
@@ -42,22 +32,6 @@ proc gates {ks y1 y2} {
 
 proc via {layer x y} {
     pair $layer [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
-
-proc pin {name layer x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name center $layer
-}
-
-# Row of contact cuts centred between x1 and x2 on height y; returns the x extent of the cuts
-proc cuts {layer x1 x2 y} {
-    set count [expr {int(($x2 - $x1 + 0.18 + 1e-6) / 0.34)}]
-    set start [expr {($x1 + $x2 - $count * 0.34 + 0.18) / 2}]
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {$start + $index * 0.34}]
-        rect $layer $x [expr {$y - 0.08}] [expr {$x + 0.16}] [expr {$y + 0.08}]
-    }
-    return [list $start [expr {$start + $count * 0.34 - 0.18}]]
 }
 
 # Source/drain row on diffusion x1 to x2: contacts under a Metal1 strip, which may run on to xl or xr
@@ -99,29 +73,7 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# Via stack from Metal1 to a Metal4 strap pad, 0.30 x 0.60 um, bottom at y.
-# Via2 sits at the other end of the pad from via1 and via3, so that no cuts stack.
-proc strap_landing {x y via1_low} {
-    if {$via1_low} {
-        set odd [expr {$y + 0.05}]
-        set even [expr {$y + 0.35}]
-    } else {
-        set odd [expr {$y + 0.35}]
-        set even [expr {$y + 0.05}]
-    }
-    rect metal1 [expr {$x - 0.125}] [expr {$odd - 0.05}] [expr {$x + 0.125}] [expr {$odd + 0.25}]
-    rect via1 [expr {$x - 0.10}] $odd [expr {$x + 0.10}] [expr {$odd + 0.20}]
-    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.60}]
-    rect via2 [expr {$x - 0.10}] $even [expr {$x + 0.10}] [expr {$even + 0.20}]
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.60}]
-    rect via3 [expr {$x - 0.10}] $odd [expr {$x + 0.10}] [expr {$odd + 0.20}]
-    rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.60}]
-}
-
-drc off
-# A cell saved by an earlier run would keep its old shapes, so it goes first.
-file delete -force $root/build/layout/cb_write.mag
-load cb_write -silent
+open_cell cb_write
 box values 0 0 $width $height
 erase *
 
@@ -433,24 +385,5 @@ pin en2b metal1 $xc $b0
 pin slow metal2 1.88 5.20
 pin db metal2 0.86 12.00
 
-# Abutment box in internal units, without the rails and wells that overhang it
-box values 0 0 $width $height
-units internal
-property FIXED_BBOX [box values]
-units microns
-
-select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-foreach {rule boxes} [drc listall why] {
-    puts "drc: $rule ([llength $boxes]): [lrange $boxes 0 2]"
-}
-
-cd $root/build/layout
-save cb_write
-cd $root
-gds write $root/build/layout/cb_write.gds
+close_cell cb_write $width $height
 quit -noprompt

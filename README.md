@@ -1,6 +1,6 @@
 # Cutover-Bank
 
-Cutover-Bank is a 32-word by 4-bit SRAM macro on IHP SG13G2 (sg13_lv devices, logic rules). It holds the sequencer tables of a power-management chip and keeps them while the chip lowers its core rail. The speed pin selects fast mode (100 MHz from a 1.08 to 1.32 V core rail) or low mode (25 MHz from 0.855 to 0.945 V), where a second precharge leg and a second write leg are switched in. A small SystemVerilog sequencer on the always-on rail turns a 400 MHz clock and a request into the precharge, wordline and latch phases.
+Cutover-Bank is a 32-word by 4-bit SRAM macro on IHP SG13G2 (sg13_lv devices, logic rules). It holds the sequencer tables of a power-management chip and keeps them while the chip lowers its core rail. The speed pin selects fast mode (100 MHz from a 1.08 to 1.32 V core rail) or low mode (25 MHz from 0.855 to 0.945 V), where a second precharge leg and a second write leg are switched in. A small SystemVerilog sequencer on the always-on rail turns a 400 MHz clock and a request into the precharge, wordline and latch phases. The bitcell and the column-pair slice are drawn in Magic, and every bench simulates them extracted.
 
 ```
       A[4:0], D[3:0]  (input latches, open while PRE is high)
@@ -22,39 +22,72 @@ Cutover-Bank is a 32-word by 4-bit SRAM macro on IHP SG13G2 (sg13_lv devices, lo
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (the kit's `cparasitic`); nothing is drawn or extracted yet. Each comes from `signoff run signoff/cutover_bank.toml`, which runs the named bench at every corner and, for the SNM rows, over 50 fixed-seed mismatch samples.
+Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the named bench at every corner and, for the SNM rows, over 50 fixed-seed mismatch samples. The bitcell (all 128 cells) and the column-pair slice are simulated from their extracted layouts, with capacitance only. The decoder, the input latches and the bench drivers are still schematic, with the kit's `cparasitic` for the wires that are not drawn (wordline strap, address lines, the six columns that the column benches leave out).
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_typical, function (words read back wrong in the cutover sequence) | 0 | 0 | every corner | met |
-| read_access_fast | at most 5 ns | 1.918 ns | ss_cold | met |
-| read_access_low | at most 15 ns | 5.112 ns | ss_cold | met |
-| restore_ratio_fast | below 1.0 | 0.628 | fs_hot | met |
-| restore_ratio_low | below 1.0 | 0.327 | fs_hot | met |
-| write_ratio_fast | below 1.0 | 0.890 | ff_hot | met |
-| write_ratio_low | below 1.0 | 0.459 | ff_hot | met |
-| read_snm (worst of 50 samples) | at least 60 mV | 117.7 mV | fs_hot | met |
-| write_snm (worst of 50 samples) | at least 200 mV | 314.2 mV | sf_cold | met |
-| power_fast | at most 150 uW | 143.3 uW | tt | met |
-| standby_leakage (stretch) | at most 500 nA | 569.6 nA | ff_hot | missed |
+| function_typical, function (words read back wrong in the cutover sequence) | 0 | 0 | every corner | met, extracted |
+| read_access_fast | at most 5 ns | 1.953 ns | ss_cold | met, extracted |
+| read_access_low | at most 15 ns | 5.230 ns | ss_cold | met, extracted |
+| restore_ratio_fast | below 1.0 | 0.554 | ff_hot | met, extracted |
+| restore_ratio_low | below 1.0 | 0.347 | fs_hot | met, extracted |
+| write_ratio_fast | below 1.0 | 0.772 | ff_hot | met, extracted |
+| write_ratio_low | below 1.0 | 0.592 | ff_hot | met, extracted |
+| read_snm (worst of 50 samples) | at least 60 mV | 122.1 mV | fs_hot | met, extracted cell |
+| write_snm (worst of 50 samples) | at least 200 mV | 318.6 mV | sf_cold | met, extracted cell |
+| power_fast (core rail) | at most 150 uW | 132.8 uW | tt | met, extracted |
+| standby_leakage (stretch) | at most 500 nA | 622.4 nA | ff_hot | missed, extracted |
+| precharge_margin_fast, precharge_margin_low | at least 0 ns | 0.067, 0.062 ns | ff_hot | met, extracted |
+| halfselect_fast, halfselect_low (neighbour cell lost) | 0 | 0 | every corner | met, extracted |
+| write_ratio_fast_aon_low (always-on rail 1.08 V, core 1.32 V) | below 1.0 | 0.890 | ff_hot | met, extracted |
+| restore_ratio_fast_aon_low (same rails) | below 1.0 | 0.707 | ff_hot | met, extracted |
+| pin_charge (PRE, WLE, WE, A and D) | at most 36.21 uW | 33.45 uW | tt | met, extracted |
 | model, logic and flow rows | | | | not built, pending |
 
-The column benches also print the figures behind the ratios. The decoder path runs from the latch output to the wordline at 50%, restore from the PRE pin to 90% of the rail, write from the WLE pin to 10% of the rail at the far-row cell, and the precharge margin from both precharge gates at 90% of the rail to the first wordline at 10%.
+The last six rows are the project's own. The SNM bench runs the extracted cell, whose devices are the schematic's, so its butterfly curves are those of the schematic cell; the mismatch draws land on the devices in another order than on the schematic, which moved the worst read SNM from 117.7 to 122.1 mV. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
 
-| Corner | Mode | Decoder (ns) | Restore (ns) | Write (ns) | Precharge margin (ns) |
-|---|---|---|---|---|---|
-| tt | fast | 0.347 | 0.213 | 0.259 | 0.083 |
-| ss_cold | fast | 0.551 | 0.321 | 0.379 | 0.156 |
-| ff_hot | fast | 0.248 | 0.154 | 0.221 | 0.052 |
-| sf_cold | fast | 0.437 | 0.248 | 0.334 | 0.121 |
-| fs_hot | fast | 0.433 | 0.272 | 0.320 | 0.108 |
-| tt | low | 0.707 | 0.204 | 0.297 | 0.160 |
-| ss_cold | low | 1.259 | 0.336 | 0.488 | 0.358 |
-| ff_hot | low | 0.459 | 0.136 | 0.211 | 0.082 |
-| sf_cold | low | 0.901 | 0.243 | 0.387 | 0.233 |
-| fs_hot | low | 0.779 | 0.255 | 0.339 | 0.169 |
+The column benches also print the figures behind the ratios. The decoder path runs from the latch output to a wordline rising through 50%, worst over both predecoders and both address edges (a wordline switching off is printed apart as the deselect path). Restore runs from the PRE pin to 90% of the rail, write from the WLE pin to 10% of the rail at the far-row cell, and the precharge margin from both precharge gates at 90% of the rail to the first wordline at 10%. Read is the WLE pin to Q at 90%.
 
-Read access is taken from the WLE pin to Q at 90% of the rail, worst over every bit that reads a 1, in the macro bench. The macro bench takes its 400 MHz clock from a slow-edged source through a bridge and runs the sequencer and the client in Icarus through `d_cosim`.
+| Corner | Mode | Decoder (ns) | Deselect (ns) | Restore (ns) | Write (ns) | Precharge margin (ns) | Read (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 0.300 | 0.347 | 0.161 | 0.204 | 0.105 | 1.078 |
+| ss_cold | fast | 0.485 | 0.550 | 0.243 | 0.308 | 0.185 | 1.950 |
+| ff_hot | fast | 0.212 | 0.248 | 0.117 | 0.164 | 0.067 | 0.739 |
+| sf_cold | fast | 0.382 | 0.437 | 0.182 | 0.265 | 0.147 | 1.528 |
+| fs_hot | fast | 0.381 | 0.434 | 0.211 | 0.254 | 0.133 | 1.331 |
+| tt | low | 0.641 | 0.708 | 0.189 | 0.348 | 0.146 | 2.461 |
+| ss_cold | low | 1.154 | 1.258 | 0.316 | 0.576 | 0.325 | 5.243 |
+| ff_hot | low | 0.409 | 0.459 | 0.125 | 0.242 | 0.061 | 1.417 |
+| sf_cold | low | 0.823 | 0.900 | 0.227 | 0.462 | 0.221 | 3.707 |
+| fs_hot | low | 0.706 | 0.779 | 0.245 | 0.383 | 0.136 | 2.498 |
+
+With the always-on rail at 1.08 V under the 1.32 V core of ff_hot, the fast write takes 0.189 ns and the restore 0.150 ns against the same 0.213 ns decoder path.
+
+Read access in the macro bench is taken from the WLE pin to Q at 90% of the rail, worst over every bit that reads a 1. The macro bench takes its 400 MHz clock from a slow-edged source through a bridge and runs the sequencer and the client in Icarus through `d_cosim`. The runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`.
+
+## Layout
+
+Both cells are drawn by short Magic scripts in `layout/`, which `make layout` runs into `build/layout/`. The kit's KLayout deck finds no DRC error in any of them, and each matches its schematic in netgen (`signoff run signoff/colslice.toml`).
+
+![Column-pair slice, precharge on the left and output buffer on the right](doc/img/colslice.png)
+
+The bitcell is 2.74 by 2.38 um (6.52 um2) under logic rules, with BL and BLB on Metal2, the wordline on Metal3 and both rails on Metal1 shared with the mirrored rows. Its n-well and substrate taps lie inside the cell. Sign-off reports 8.86 um2, because it measures the drawn extent, which includes the half rails and the n-well overhang that merge with the neighbours.
+
+![Bitcell](doc/img/bitcell.png)
+
+The slice is 5.48 um wide, exactly two cell pitches, and 51.73 um tall. It stacks one block a script, each matched against its own schematic, and column 1 is the mirror image of column 0.
+
+| Block, from the array edge | Height (um) | Drawn area (um2) |
+|---|---|---|
+| precharge, both legs, twice (mirrored) | 14.06 | 46.1 each |
+| far-row bitcell, twice (mirrored) | 2.38 | 8.9 each |
+| 2:1 mux with its select inverter | 9.12 | 55.9 |
+| write stacks of both legs, EN and EN2 | 20.95 | 121.3 |
+| output buffer | 5.22 | 32.7 |
+
+Supplies run on four Metal4 straps over the full height, and FAST reaches the precharge from the write block on two more. PRE, FAST, A0, WE and WLE run across the slice on Metal3, so that slices abut into the row. `signoff/colslice.toml` (kind analog) runs DRC, LVS and extraction on every block and the slice, the `slice` bench (the extracted slice with 15 extracted cells on each column writes both values into both columns and reads them back; 0 errors at every corner) and the `bitline_load` bench.
+
+The bitlines carry the same load. In a row of three slices extracted flat (`layout/cb_colslice_row.tcl`), each bitline of the middle slice sees 17.49 fF with the mux on the other column, and the four agree within 0.02%. The slice alone gives 13.48 fF on BL and 16.03 fF on BLB, because BLB0 and BLB1 face each other 0.34 um apart while each BL faces the next slice's BL, which is absent there.
 
 ## Running it
 
@@ -66,25 +99,36 @@ The tests (unit tests, the sequencer bench and `signoff run` on every configurat
 
     make check
 
-`make` netlists the xschem leaf cells into `build/netlist/` and compiles the bench client for ngspice's `d_cosim`. The tools come with the machine: ngspice 45, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make` netlists the xschem leaf cells into `build/netlist/`, draws the layouts into `build/layout/` and compiles the bench client for ngspice's `d_cosim`. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. The tools come with the machine: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`). It runs the benches and holds every figure to the locked limits in `signoff/cutover_bank.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints before each run.
+The project needs the `signoff` command (`signoff help`). It runs the benches and holds every figure to the locked limits in `signoff/cutover_bank.limits.toml` and to the rows of the project's own in each configuration. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints before each run.
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| `signoff/cutover_bank.toml` | models | every locked row and the rows of the project's own, on the whole circuit with the drawn cells extracted |
+| `signoff/colslice.toml` | analog | DRC, LVS and extraction of the bitcell, the slice and its blocks, the slice bench and the bitline loads |
+
+Each configuration carries a planted fault, a patch in `tests/faults/` that the sign-off applies to a copy. In `precharge_width.patch` the four bitline devices of the precharge are 0.3 um instead of 3 um in the schematic and the layout alike, so LVS still matches, and `restore_ratio_fast` catches it (2.81 at tt). In `fast_strap_short.patch` the FAST strap of the slice stops short of the precharge, and LVS catches the split net.
 
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| VDD | supply | core rail | 1.08 to 1.32 V in fast mode, 0.855 to 0.945 V in low mode |
-| VSS | ground | | substrate and NMOS bulk |
-| A[4:0] | input | core | A[0] selects the column of a pair, A[4:1] the row |
-| D[3:0] | input | core | write data |
-| Q[3:0] | output | core | read data, valid from read access until the next PRE |
-| PRE | input | always-on | precharge phase, high while idle |
-| WLE | input | always-on | wordline phase |
-| WE | input | always-on | write, stable over the access |
-| FAST | input | always-on | 1 fast, 0 low (second legs on), changed only while idle |
+| Port | Direction | Level | Capacitance | Function |
+|---|---|---|---|---|
+| VDD | supply | core rail | | 1.08 to 1.32 V in fast mode, 0.855 to 0.945 V in low mode |
+| VSS | ground | | | substrate and NMOS bulk |
+| A[4:0] | input | core | 4.2 fF each | A[0] selects the column of a pair, A[4:1] the row |
+| D[3:0] | input | core | 4.7 fF each | write data |
+| Q[3:0] | output | core | | read data, valid from read access until the next PRE |
+| PRE | input | always-on | 136 fF | precharge phase, high while idle |
+| WLE | input | always-on | 32 fF | wordline phase |
+| WE | input | always-on | 98 fF | write, stable over the access |
+| FAST | input | always-on | 107 fF | 1 fast, 0 low (second legs on), changed only while idle |
+
+The capacitances are charge over swing from the power bench at tt, on the extracted slice and cells (`signoff run signoff/cutover_bank.toml`, bench `power`). Most of FAST's is the wiring of its Metal4 straps beside the supply straps; FAST is static over an access. The always-on rail (1.08 to 1.32 V) may sit up to 0.24 V below a fast-mode core. Every phase input lands on gates whose NMOS outweighs the PMOS, so a high input that leaves the PMOS barely off still switches them, and the rows `write_ratio_fast_aon_low` and `restore_ratio_fast_aon_low` hold that case.
+
+The macro draws 132.8 uW from the core rail at tt in fast mode, with reads and writes alternating at 100 MHz. The charge of its own input gates is drawn through the pins by whatever drives them, as in Liberty, and the power bench measures it apart with the last driver stages on rails of their own, against an unloaded copy of the drivers in the same deck. It comes to 31.3 uW through PRE, WLE and WE from the always-on rail and 2.2 uW through A and D (`pin_charge_uw` = 33.45 uW).
 
 A and D must be valid from the clock edge that takes the request until one tick (2.5 ns) after PRE falls. The input latches are open while PRE is high and close through a local inverter as PRE falls, on the same edge that raises WLE, so a change on that edge would race the latch. The bench client changes them exactly one tick after PRE falls in both modes.
 
@@ -105,11 +149,13 @@ A and D must be valid from the clock edge that takes the request until one tick 
 |---|---|
 | `cells/` | xschem leaf cells, with the reason for each size beside the device |
 | `spice/` | decoder, column slice and macro; `gen_macro.py` types out the macro and its cell states |
+| `layout/` | Magic scripts for the bitcell, the slice and its blocks, the row of three slices, and `render.py`, which draws the PNGs in `doc/img/` from the built GDS |
 | `rtl/` | the sequencer |
 | `bench/` | ngspice decks, the shared column bench and the `d_cosim` client |
 | `measure/snm.py` | butterfly-curve SNM, run after each snm sample |
-| `tests/` | unit tests, the sequencer bench and their cases |
-| `doc/` | the design review table and notes on the design failures met |
+| `tests/` | unit tests, the sequencer bench, their cases and the planted faults |
+| `signoff/` | the two configurations, the locked limits, the list of open items and, in `crossings/`, the corners of the crossing runs |
+| `doc/` | the design review table, the crossing runs and notes on the design failures met |
 
 ## CPU time
 
