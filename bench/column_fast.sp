@@ -1,4 +1,5 @@
 * Cutover-Bank column, fast mode: decoder path, restore and write discharge
+* The always-on rail drives the phase pins; the crossing rows set it apart from the core.
 .param vaon={vdd}
 .param vcore={vdd}
 .param fastpin={vaon}

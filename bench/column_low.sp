@@ -1,4 +1,5 @@
 * Cutover-Bank column, low mode: decoder path, restore and write discharge with the second legs on
+* The always-on rail drives the phase pins; the crossing rows set it apart from the core.
 .param vaon={vdd}
 .param vcore={vlow}
 .param fastpin=0

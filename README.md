@@ -44,7 +44,7 @@ Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the n
 | pin_charge (PRE, WLE, WE, A and D) | at most 36.21 uW | 33.45 uW | tt | met, extracted |
 | model, logic and flow rows | | | | not built, pending |
 
-The last six rows are the project's own. The SNM bench runs the extracted cell, whose devices are the schematic's, so its butterfly curves are those of the schematic cell; the mismatch draws land on the devices in another order than on the schematic, which moved the worst read SNM from 117.7 to 122.1 mV. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
+The last six rows are the project's own. The SNM bench runs the extracted cell, whose devices have the schematic's sizes. Run on the schematic cell (`signoff sim signoff/cutover_bank.toml snm --corner fs_hot --schematic`), the worst read SNM is 117.7 mV at sample 44, against 122.1 mV at sample 14 on the extracted cell: the fixed-seed draws fall on the devices in another order in the extracted netlist. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
 
 The column benches also print the figures behind the ratios. The decoder path runs from the latch output to a wordline rising through 50%, worst over both predecoders and both address edges (a wordline switching off is printed apart as the deselect path). Restore runs from the PRE pin to 90% of the rail, write from the WLE pin to 10% of the rail at the far-row cell, and the precharge margin from both precharge gates at 90% of the rail to the first wordline at 10%. Read is the WLE pin to Q at 90%.
 
@@ -70,6 +70,8 @@ Read access in the macro bench is taken from the WLE pin to Q at 90% of the rail
 Both cells are drawn by short Magic scripts in `layout/`, which `make layout` runs into `build/layout/`. The kit's KLayout deck finds no DRC error in any of them, and each matches its schematic in netgen (`signoff run signoff/colslice.toml`).
 
 ![Column-pair slice, precharge on the left and output buffer on the right](doc/img/colslice.png)
+
+The pictures are drawn from the built GDS by `klayout -zz -r layout/render.py -rd gds=build/layout/cb_colslice.gds -rd png=doc/img/colslice.png -rd width=1000 -rd turn=1` (and the same for the bitcell at a width of 300), showing wells, diffusion, poly, contacts, Metal1 to Metal4 and the vias.
 
 The bitcell is 2.74 by 2.38 um (6.52 um2) under logic rules, with BL and BLB on Metal2, the wordline on Metal3 and both rails on Metal1 shared with the mirrored rows. Its n-well and substrate taps lie inside the cell. Sign-off reports 8.86 um2, because it measures the drawn extent, which includes the half rails and the n-well overhang that merge with the neighbours.
 
@@ -159,13 +161,15 @@ A and D must be valid from the clock edge that takes the request until one tick 
 
 ## CPU time
 
-Seconds of one core for each bench at each corner, measured with `/usr/bin/time` around `signoff sim signoff/cutover_bank.toml BENCH --corner CORNER`, one corner after another, on the design just before the write-enable gates were widened (see doc/notes). Every ngspice run uses one thread. The snm figure covers its 50 samples, and power and leakage run only at the corner of their row. The whole `signoff run` took 5 min 10 s of wall time on 8 cores.
+CPU time is given as a multiple of column_fast at the same corner, because machines differ. The figures come from one batch that ran every ngspice deck of a `signoff run signoff/cutover_bank.toml` with `/usr/bin/time`, four at a time on 8 cores, with the bitcell and the slice extracted. Every ngspice run uses one thread. The snm figure covers its 50 samples, and power and leakage run only at the corner of their row. Column_fast itself took 22 to 26 s of one core there.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 277 | 270 | 263 | 259 | 261 |
-| column_fast | 20 | 21 | 18 | 18 | 17 |
-| column_low | 23 | 25 | 20 | 20 | 23 |
-| snm | 34 | 36 | 35 | 34 | 32 |
-| power | 70 |  |  |  |  |
-| leakage |  |  | 11 |  |  |
+| column_fast | 1 | 1 | 1 | 1 | 1 |
+| column_low | 1.16 | 1.13 | 1.12 | 1.02 | 1.07 |
+| macro | 11.8 | 11.9 | 11.9 | 10.8 | 11.6 |
+| snm | 0.81 | 0.77 | 0.85 | 0.69 | 0.71 |
+| power | 4.39 | | | | |
+| leakage | | | 0.68 | | |
+
+The macro bench stays within 13 times column_fast because it integrates with the trapezoidal method, which took 14% off; with gear it ran at 14 to 17 times in the same kind of batch. `signoff run signoff/cutover_bank.toml` takes about 6.5 min of wall time on 8 cores, and `signoff/colslice.toml` about 30 s.
