@@ -27,8 +27,8 @@ Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the n
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | function_typical, function (words read back wrong in the cutover sequence) | 0 | 0 | every corner | met, extracted |
-| read_access_fast | at most 5 ns | 1.953 ns | ss_cold | met, extracted |
-| read_access_low | at most 15 ns | 5.230 ns | ss_cold | met, extracted |
+| read_access_fast | at most 5 ns | 1.949 ns | ss_cold | met, extracted |
+| read_access_low | at most 15 ns | 5.233 ns | ss_cold | met, extracted |
 | restore_ratio_fast | below 1.0 | 0.554 | ff_hot | met, extracted |
 | restore_ratio_low | below 1.0 | 0.347 | fs_hot | met, extracted |
 | write_ratio_fast | below 1.0 | 0.772 | ff_hot | met, extracted |
