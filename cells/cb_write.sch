@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 320 300 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l88 lab=VSS}
 T {SECOND-LEG ENABLE, EN2 = EN AND SLOW} -700 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 380 0 0 {name=MPA2 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {low mode only, where the write has twice the time it needs} -660 330 0 0 0.15 0.15 {}
+T {low mode only, where the write ratio stays below 0.6, so it is small} -660 330 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -680 350 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} -680 380 0 0 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} -720 380 0 0 {name=l91 lab=en}

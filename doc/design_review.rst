@@ -125,7 +125,7 @@ column waveforms at ff_hot and the macro waveforms at ss_cold.
    * - R18
      - A phase input from a 1.08 V always-on rail under a 1.32 V core gave a fast write ratio of 1.21 and a restore ratio of 0.97.
      - serious
-     - NMOS-heavy first stages on PRE, WLE and FAST, with PMOS widths taken down so that the pins carry no more gate.
+     - NMOS-heavy first stages on PRE, WLE and FAST, with PMOS widths taken down so that the pins carry no more gate. The cost is idle current in fast mode, 25 uA at ff_hot with the always-on rail at 1.08 V, which no row covers; a level shifter on PRE would remove it at the cost of a stage in the precharge-off path.
      - rows write_ratio_fast_aon_low and restore_ratio_fast_aon_low (column_fast, ff_hot, ``vaon = 1.08``: 0.890 and 0.707 extracted); the column and leakage crossing runs of ``doc/crossings.md``
    * - R19
      - CPU time was given in seconds from one machine.
