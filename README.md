@@ -77,7 +77,7 @@ The bitcell is 2.74 by 2.38 um (6.52 um2) under logic rules, with BL and BLB on 
 
 ![Bitcell](doc/img/bitcell.png)
 
-The slice is 5.48 um wide, exactly two cell pitches, and 51.73 um tall. It stacks one block a script, each matched against its own schematic, and column 1 is the mirror image of column 0.
+The slice is 5.48 um wide, exactly two cell pitches, and 51.73 um tall. It is a stack of blocks, each drawn by its own script and matched against its own schematic, and column 1 is the mirror image of column 0.
 
 | Block, from the array edge | Height (um) | Drawn area (um2) |
 |---|---|---|
@@ -112,7 +112,7 @@ The project needs the `signoff` command (`signoff help`). It runs the benches an
 | `signoff/cutover_bank.toml` | models | every locked row and the rows of the project's own, on the whole circuit with the drawn cells extracted |
 | `signoff/colslice.toml` | analog | DRC, LVS and extraction of the bitcell, the slice and its blocks, the slice bench and the bitline loads |
 
-Each configuration carries a planted fault, a patch in `tests/faults/` that the sign-off applies to a copy. In `precharge_width.patch` the four bitline devices of the precharge are 0.3 um instead of 3 um in the schematic and the layout alike, so LVS still matches, and `restore_ratio_fast` catches it (2.81 at tt). In `fast_strap_short.patch` the FAST strap of the slice stops short of the precharge, and LVS catches the split net.
+Each configuration carries a planted fault, a patch in `tests/faults/` that the sign-off applies to a copy. In `precharge_width.patch` the four bitline devices of the precharge are 0.3 um instead of 3 um in the schematic and the layout alike, so LVS still matches, and `restore_ratio_fast` catches it (2.81 at tt in a `signoff sim` of a patched copy, extracted). In `fast_strap_short.patch` the FAST strap of the slice stops short of the precharge, and LVS catches the split net.
 
 ## Ports
 
