@@ -65,7 +65,9 @@ foreach {x net} {0.82 VSS 4.66 VSS 1.92 VDD 3.56 VDD} {
     rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
 }
 
-# FAST reaches the precharge line from the write block's line.
+# FAST reaches the precharge line from the write block's line. It takes one strap over
+# each column, so that DL and DLB, which run under them through the mux and the
+# write block, see the same wire above them.
 set fast_write [expr {$write_y + [label_y cb_write FAST]}]
 set fast_pre [expr {$pre_y + [label_y cb_precharge FAST]}]
 foreach x {1.37 4.11} {
