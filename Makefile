@@ -4,8 +4,11 @@ BUILD := build
 CELLS := cb_bitcell cb_inlatch cb_nand2 cb_nand3 cb_inv cb_wldrv cb_precharge cb_colmux cb_write cb_dout
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists layout logic test signoff macro check crossings clean
+.PHONY: all netlists layout logic test kit-rules signoff macro model-params flow check crossings clean
 
 all: netlists layout
 
@@ -48,9 +51,29 @@ logic:
 	bash tests/logic/run_seq_tb.sh $(BUILD)/logic
 
 # TESTS
-test: netlists
+test: netlists kit-rules
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run_seq_tb.sh $(BUILD)/logic
+
+# Our own measurement of LU.b and the wide-line spaces on the drawn cells.
+kit-rules: $(BUILD)/layout/cb_bitcell.gds $(BUILD)/layout/cb_colslice.gds
+	$(PYTHON_EXE) measure/kit_rules.py $^
+
+# MODEL PARAMETERS
+# The logic bench runs the model on these files. They are refreshed from the
+# model bench at every corner and committed.
+model-params: netlists layout
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/cutover_bank.toml model --corner $$corner \
+	    --out $(BUILD)/model-params/$$corner || exit 1; \
+	  { echo "# copied by make model-params from signoff sim ... model --corner $$corner"; \
+	    cat $(BUILD)/model-params/$$corner/spec/model/$$corner/cb_macro_params.txt; } > model/params/$$corner.txt; \
+	done
+
+# FLOW
+# The stock OpenROAD flow of the sequencer, into build/flow.
+flow:
+	bash flow/run_flow.sh
 
 macro: netlists
 	signoff sim signoff/cutover_bank.toml macro --corner tt
