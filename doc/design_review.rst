@@ -25,7 +25,7 @@ stand in ``signoff/pending``.
      - Requests registered only in IDLE gave 5-tick and 17-tick accesses.
      - serious
      - cb_seq also registers req and we on the last LAT tick and goes from LAT straight to PRE while req is high and the mode is unchanged.
-     - ``tests/logic/cb_seq_tb.sv``: 4 accesses in 16 ticks (fast) and 64 ticks (low); the ``macro`` bench runs back to back
+     - ``tests/logic/cb_seq_tb.sv`` and the ``logic`` bench around the timed model (row logic_bench): 4 accesses in 16 ticks (fast) and 64 ticks (low); the ``macro`` bench runs back to back
    * - R3
      - An address bit moving during a write wordline switches the wordline and writes an unaddressed word.
      - serious
@@ -54,8 +54,8 @@ stand in ``signoff/pending``.
    * - R8
      - The model's agreement could be taken against the same runs that feed it.
      - minor
-     - The reference is one end-to-end transistor read on the column bench circuit.
-     - pending, the model is not built yet
+     - The reference is one end-to-end transistor read on the column benches' circuit (``bench/column_circuit.inc``), WLE pin to Q at the far row, run apart from the decoder, column and buffer runs that write the model's parameter file.
+     - ``model`` bench at every corner (rows model_agreement_fast and model_agreement_low)
    * - R9
      - The return from vlow to vdd was never run.
      - minor
@@ -106,7 +106,7 @@ column waveforms at ff_hot and the macro waveforms at ss_cold.
      - The power bench counted the core rail only and said nothing of the charge drawn through the pins.
      - serious
      - ``power_uw`` is core-rail power. The bench also prints ``pin_charge_uw`` (loaded drivers on their own rails against an unloaded copy) and the capacitance of each pin, which the README gives.
-     - ``power`` bench, rows power_fast and pin_charge (at most 36.21 uW, the first circuit's value; 33.45 uW extracted)
+     - ``power`` bench, rows power_fast and pin_charge (at most 36.21 uW, the first circuit's value; 33.45 uW extracted); the ``flow`` bench loads the sequencer's outputs with these capacitances
    * - R15
      - Nothing guarded the precharge-off margin.
      - minor

@@ -10,9 +10,9 @@
 vaon aon 0 {vdd}
 vcore core 0 {vcore}
 .param edge=100p
-* Each step gets two decoder periods, so that a slow decoder is still timed.
+* Each step gets twelve decoder periods, so that a slow decoder is still timed.
 .param t1=2n
-.param step={2*tdec}
+.param step={12*tdec}
 .param ta={t1+2*step}
 
 vwle wle_src 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t1+step} {vdd} {t1+step+edge} 0
@@ -89,10 +89,18 @@ let wordline_ns = (twl - twle)*1e9
 let release_ns = (twloff - twleoff)*1e9
 
 * ADDRESS PIN TO THE SELECTED WORDLINE
-meas tran s1 trig v(a1) val=$&half fall=1 targ v(wl14) val=$&half rise=1
-meas tran s2 trig v(a1) val=$&half rise=1 targ v(wl15) val=$&half rise=2
-meas tran s3 trig v(a3) val=$&half fall=1 targ v(wl11) val=$&half rise=1
-meas tran s4 trig v(a3) val=$&half rise=1 targ v(wl15) val=$&half rise=3
+meas tran ta1f when v(a1)=$&half fall=1
+meas tran ta1r when v(a1)=$&half rise=1
+meas tran ta3f when v(a3)=$&half fall=1
+meas tran ta3r when v(a3)=$&half rise=1
+meas tran tw1 when v(wl14)=$&half rise=1 td=$&ta1f
+meas tran tw2 when v(wl15)=$&half rise=1 td=$&ta1r
+meas tran tw3 when v(wl11)=$&half rise=1 td=$&ta3f
+meas tran tw4 when v(wl15)=$&half rise=1 td=$&ta3r
+let s1 = tw1 - ta1f
+let s2 = tw2 - ta1r
+let s3 = tw3 - ta3f
+let s4 = tw4 - ta3r
 let setup_ns = max(max(s1, s2), max(s3, s4))*1e9
 
 echo "wordline_ns = $&wordline_ns"

@@ -149,16 +149,11 @@ def block_runs(run_dir, mode, base):
 
 # The reference is the column benches' own circuit, read end to end.
 def reference_read(run_dir, mode, base):
-    column = (ROOT / "bench/column.inc").read_text().replace("$ROOT", str(ROOT))
-    (run_dir / "reference_column.inc").write_text(column)
-    text = "\n".join([
-        "* Cutover-Bank model reference: far-row read on the column circuit, WLE pin to Q",
-        f".include {base['HEADER']}",
-        f".include {base['CELLS']}",
-        f".include {run_dir / f'mode_{mode}.spice'}",
-        f".include {run_dir / 'reference_column.inc'}",
-        ".end", ""])
-    return read_figures(run_ngspice(run_dir, f"reference_{mode}", text), ["read_ns"])["read_ns"]
+    circuit = (ROOT / "bench/column_circuit.inc").read_text().replace("$ROOT", str(ROOT))
+    (run_dir / "reference_circuit.inc").write_text(circuit)
+    subs = dict(base, MODE=run_dir / f"mode_{mode}.spice", CIRCUIT=run_dir / "reference_circuit.inc")
+    return read_figures(run_ngspice(run_dir, f"reference_{mode}", deck("reference.sp", subs)),
+                        ["read_ns"])["read_ns"]
 
 
 def run_model(run_dir):
