@@ -1,6 +1,6 @@
 # Cutover-Bank
 
-Cutover-Bank is a 32-word by 4-bit SRAM macro on IHP SG13G2 (sg13_lv devices, logic rules). It holds the sequencer tables of a power-management chip and keeps them while the chip lowers its core rail. The speed pin selects fast mode (100 MHz from a 1.08 to 1.32 V core rail) or low mode (25 MHz from 0.855 to 0.945 V), where a second precharge leg and a second write leg are switched in. A small SystemVerilog sequencer on the always-on rail turns a 400 MHz clock and a request into the precharge, wordline and latch phases. The bitcell and the column-pair slice are drawn in Magic, and every bench simulates them extracted.
+Cutover-Bank is a 32-word by 4-bit SRAM macro on IHP SG13G2 (sg13_lv devices, logic rules). It holds the sequencer tables of a power-management chip and keeps them while the chip lowers its core rail. The speed pin selects fast mode (100 MHz from a 1.08 to 1.32 V core rail) or low mode (25 MHz from 0.855 to 0.945 V), where a second precharge leg and a second write leg are switched in. A small SystemVerilog sequencer on the always-on rail turns a 400 MHz clock and a request into the precharge, wordline and latch phases. The bitcell and the column-pair slice are drawn in Magic, and every bench simulates them extracted. A timed SystemVerilog model takes its delays at each corner from block runs, and the sequencer goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ```
       A[4:0], D[3:0]  (input latches, open while PRE is high)
@@ -42,9 +42,14 @@ Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the n
 | write_ratio_fast_aon_low (always-on rail 1.08 V, core 1.32 V) | below 1.0 | 0.890 | ff_hot | met, extracted |
 | restore_ratio_fast_aon_low (same rails) | below 1.0 | 0.707 | ff_hot | met, extracted |
 | pin_charge (PRE, WLE, WE, A and D) | at most 36.21 uW | 33.45 uW | tt | met, extracted |
-| model, logic and flow rows | | | | not built, pending |
+| model_agreement_fast, model_agreement_low (model read access against an end-to-end transistor read) | at most 10% | 0.54%, 1.34% | ff_hot, sf_cold | met, model against extracted |
+| model_checkerboard (32-word checkerboard and inverse on the model, both modes) | 0 | 0 | every corner | met, model |
+| logic_bench, logic_reset (failures, unknown outputs after reset) | 0 | 0, 0 | Icarus | met |
+| flow_setup_slow, flow_setup_fast (sequencer, 400 MHz, 5% derate) | at least 0 ns | 0.548, 1.411 ns | flow's slow, fast | met, routed |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.483, 0.198 ns | flow's slow, fast | met, routed |
+| flow_violations (routing DRC and open nets) | 0 | 0 | | met, routed |
 
-The last six rows are the project's own. The SNM bench runs the extracted cell, whose devices have the schematic's sizes. Run on the schematic cell (`signoff sim signoff/cutover_bank.toml snm --corner fs_hot --schematic`), the worst read SNM is 117.7 mV at sample 44, against 122.1 mV at sample 14 on the extracted cell: the fixed-seed draws fall on the devices in another order in the extracted netlist. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
+The six rows from precharge_margin to pin_charge are the project's own. The SNM bench runs the extracted cell, whose devices have the schematic's sizes. Run on the schematic cell (`signoff sim signoff/cutover_bank.toml snm --corner fs_hot --schematic`), the worst read SNM is 117.7 mV at sample 44, against 122.1 mV at sample 14 on the extracted cell: the fixed-seed draws fall on the devices in another order in the extracted netlist. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
 
 The column benches also print the figures behind the ratios. The decoder path runs from the latch output to a wordline rising through 50%, worst over both predecoders and both address edges (a wordline switching off is printed apart as the deselect path). Restore runs from the PRE pin to 90% of the rail, write from the WLE pin to 10% of the rail at the far-row cell, and the precharge margin from both precharge gates at 90% of the rail to the first wordline at 10%. Read is the WLE pin to Q at 90%.
 
@@ -91,28 +96,30 @@ Supplies run on four Metal4 straps over the full height, and FAST reaches the pr
 
 The bitlines carry the same load. In a row of three slices extracted flat (`layout/cb_colslice_row.tcl`), each bitline of the middle slice sees 17.49 fF with the mux on the other column, and the four agree within 0.02%. The slice alone gives 13.48 fF on BL and 16.03 fF on BLB, because BLB0 and BLB1 face each other 0.34 um apart while each BL faces the next slice's BL, which is absent there.
 
+Two of the kit's rules are also measured by a script of our own, `measure/kit_rules.py`, which `make test` runs on the built bitcell and slice. The farthest N+ area outside a well lies 1.079 um from a substrate tie in the bitcell and 14.225 um in the slice (LU.b, at most 20 um). The only line wide enough for the wide-line space rules is on Metal1 in the slice, with 0.300 um beside it (at least 0.22 um). The script's tests run it on small layouts written by `tests/cases/kit_rules/gen_cases.py`, with each rule just met and just missed.
+
 ## Running it
 
 The main job, the macro bench at the typical corner:
 
     make macro
 
-The tests (unit tests, the sequencer bench and `signoff run` on every configuration in `signoff/`), as CI runs them:
+The tests (unit tests, the sequencer bench, the kit-rule measurement on the drawn cells and `signoff run` on every configuration in `signoff/`), as CI runs them:
 
     make check
 
-`make` netlists the xschem leaf cells into `build/netlist/`, draws the layouts into `build/layout/` and compiles the bench client for ngspice's `d_cosim`. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. The tools come with the machine: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make` netlists the xschem leaf cells into `build/netlist/`, draws the layouts into `build/layout/` and compiles the bench client for ngspice's `d_cosim`. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `make model-params` refreshes the model's parameter files in `model/params/` from the `model` bench at every corner, `make flow` runs the sequencer through the stock flow into `build/flow/`, and `make kit-rules` measures the two kit rules on the built cells. The plots of the datasheet are drawn by `doc/plots.py` from the out folder of a `signoff run signoff/cutover_bank.toml` (`build/venv/bin/python doc/plots.py build/signoff/cutover_bank doc/img`, with matplotlib installed in that environment). The tools come with the machine: ngspice 45, xschem, Magic, netgen, KLayout and its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with the flow scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`). It runs the benches and holds every figure to the locked limits in `signoff/cutover_bank.limits.toml` and to the rows of the project's own in each configuration. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints before each run.
+The project needs the `signoff` command (`signoff help`). It runs the benches and holds every figure to the locked limits in `signoff/cutover_bank.limits.toml` and to the rows of the project's own in each configuration. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints before each run. Both configurations give `SIGNOFF PASS`. The pending list holds only the stretch row standby_leakage, which gates nothing and is printed as missed.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
 | `signoff/cutover_bank.toml` | models | every locked row and the rows of the project's own, on the whole circuit with the drawn cells extracted |
 | `signoff/colslice.toml` | analog | DRC, LVS and extraction of the bitcell, the slice and its blocks, the slice bench and the bitline loads |
 
-Each configuration carries a planted fault, a patch in `tests/faults/` that the sign-off applies to a copy. In `precharge_width.patch` the four bitline devices of the precharge are 0.3 um instead of 3 um in the schematic and the layout alike, so LVS still matches, and `restore_ratio_fast` catches it (2.81 at tt in a `signoff sim` of a patched copy, extracted). In `fast_strap_short.patch` the FAST strap of the slice stops short of the precharge, and LVS catches the split net.
+Four planted faults are patches in `tests/faults/` that the sign-off applies to a copy. The figures below are from the fault checks of `signoff run`. In `precharge_width.patch` the four bitline devices of the precharge are 0.3 um instead of 3 um in the schematic and the layout alike, so LVS still matches, and `restore_ratio_fast` catches it at every corner (2.35 to 3.07, extracted). In `fast_strap_short.patch` the FAST strap of the slice stops short of the precharge, and LVS catches the split net. In `predecode_wire_units.patch` the wire estimate of every predecode line is entered as 6 pF instead of 6 fF. Reads with a settled address are as fast as before, but the address takes 15.9 ns to reach a wordline at tt in fast mode (the `model` bench's setup time, against 0.42 ns), longer than the precharge phase, and the checkerboard on the model loses all 128 words it reads at every corner (`model_checkerboard`). In `low_wordline_short.patch` the low-mode wordline phase of `cb_seq` is 7 ticks instead of 8, and the `logic` bench counts 1195 failures in the phase lengths and spacing, 239 with each corner's delays.
 
 ## Ports
 
@@ -145,6 +152,16 @@ A and D must be valid from the clock edge that takes the request until one tick 
 | WL | 2 (5 ns) | 8 (20 ns) | one wordline high, the cells or the write stacks drive the bitlines |
 | LAT | 1 (2.5 ns) | 4 (10 ns) | wordline and precharge off, the client samples Q |
 
+The `flow` bench (`flow/run_flow.sh`) takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 400 MHz, with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, a 5% timing derate, and its outputs loaded with the pin capacitances above (10 fF on lat and busy, which go to the client). The routed block has 77 standard cells and 1246.5 um2 of cell area, fill cells excluded, on a 140 by 140 um die, and the flow takes about 50 s on two cores. The flow's outputs stay in the run folder, and only the script, its configuration and its constraints are committed.
+
+## Timed model
+
+`model/cb_macro_model.sv` has the macro's ports and reads the delays of one corner from a parameter file: the wordline rising and falling after WLE, the bitline discharge from the wordline to the output buffer's trip point, the buffer from its trip to Q at 90%, the write of the far cell, the restore and the address setup. Read access is the sum of the first three. Q, or the written word, goes unknown when a phase is too short for those delays, when A or D move within their setup or hold time, or when FAST or WE change while PRE is low.
+
+The `model` bench (`bench/model/model.py`) makes the parameter file at each corner from ngspice runs of the blocks, with the bitcell, slice and buffer extracted: the decoder with its wordline loads, the slice with 15 cells per column for the bitline, write and restore, and the buffer alone, driven by the data-line edge of the slice run replayed point by point. It then runs a checkerboard and its inverse through the sequencer on the model in Icarus, in both modes. The reference is one end-to-end read from the WLE pin to Q at the far row on the column benches' circuit (`bench/column_circuit.inc`), run apart from the block runs. The model's read access lies within 1.34% of it at every corner and in both modes.
+
+The `logic` bench (`bench/logic/`) runs the sequencer with the model at the delays of each corner in `model/params/`. It checks every tick of the phase outputs, the phase lengths and spacing of back-to-back accesses in both modes, mode changes through IDLE, the cutover order of the macro bench with the data read back, a checkerboard and 200 random accesses, and its reset test counts any unknown output. The committed parameter files must match the model bench's fresh ones, so `make model-params` is run after any change to the circuit.
+
 ## Files
 
 | Path | What it holds |
@@ -153,11 +170,14 @@ A and D must be valid from the clock edge that takes the request until one tick 
 | `spice/` | decoder, column slice and macro; `gen_macro.py` types out the macro and its cell states |
 | `layout/` | Magic scripts for the bitcell, the slice and its blocks, the row of three slices, and `render.py`, which draws the PNGs in `doc/img/` from the built GDS |
 | `rtl/` | the sequencer |
-| `bench/` | ngspice decks, the shared column bench and the `d_cosim` client |
+| `model/` | the timed model and its parameter files of each corner |
+| `flow/` | the sequencer's stock OpenROAD flow: configuration, constraints, run script and read-out of the figures |
+| `bench/` | ngspice decks, the shared column circuit and bench, the `d_cosim` client, the `model` bench (`bench/model/`) and the `logic` bench (`bench/logic/`) |
 | `measure/snm.py` | butterfly-curve SNM, run after each snm sample |
+| `measure/kit_rules.py` | the LU.b tie distance and the wide-line spaces on a layout, in KLayout's Python |
 | `tests/` | unit tests, the sequencer bench, their cases and the planted faults |
 | `signoff/` | the two configurations, the locked limits, the list of open items and, in `crossings/`, the corners of the crossing runs |
-| `doc/` | the design review table, the crossing runs and notes on the design failures met |
+| `doc/` | the datasheet and its plotting script, the design review table, the crossing runs and notes on the design failures met |
 
 ## CPU time
 
@@ -171,5 +191,6 @@ CPU time is given as a multiple of column_fast at the same corner, because machi
 | snm | 0.81 | 0.77 | 0.85 | 0.69 | 0.71 |
 | power | 4.39 | | | | |
 | leakage | | | 0.68 | | |
+| model | | 7.0 | | | |
 
-The macro bench stays within 13 times column_fast because it integrates with the trapezoidal method, which took 14% off; with gear it ran at 14 to 17 times in the same kind of batch. `signoff run signoff/cutover_bank.toml` takes about 6.5 min of wall time on 8 cores, and `signoff/colslice.toml` about 30 s.
+The model figure covers its twelve ngspice runs and the Icarus run, and was measured apart from the batch, with `/usr/bin/time` on `signoff sim` of both benches at ss_cold run side by side (model 154 s, column_fast 22 s a run). The logic bench takes about 2 s of one core for all five corners, and the flow about 50 s of wall time on two cores. The macro bench stays within 13 times column_fast because it integrates with the trapezoidal method, which took 14% off; with gear it ran at 14 to 17 times in the same kind of batch. `signoff run signoff/cutover_bank.toml` took 15.5 min of wall time on 8 cores with its three fault checks, and `signoff/colslice.toml` about 30 s.

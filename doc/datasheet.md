@@ -1,0 +1,140 @@
+# Cutover-Bank datasheet
+
+Cutover-Bank is a 32-word by 4-bit static memory on IHP SG13G2, built from sg13_lv devices under logic rules. It holds the sequencer tables of a power-management chip and keeps them while the chip lowers its core rail. The speed pin FAST selects fast mode, with 100 MHz accesses from a 1.08 to 1.32 V core rail, or low mode, with 25 MHz accesses from 0.855 to 0.945 V. In low mode a second precharge leg and a second write leg are switched in. The array is 16 rows by 8 columns of 6T cells, and A[0] selects one column of each pair through a 2:1 transmission-gate mux. A small sequencer (`rtl/cb_seq.sv`) on the always-on rail makes the phases from a 400 MHz clock.
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means that the bitcell (all 128 cells), the column-pair slice and the output buffer were simulated from their drawn layouts, with capacitance only, while the decoder, the input latches and the bench drivers were schematic. Unless stated otherwise the run is `signoff run signoff/cutover_bank.toml`, and its figures are in `build/signoff/cutover_bank/spec/values.csv`.
+
+## Ports
+
+| Port | Direction | Level | Capacitance | Function |
+|---|---|---|---|---|
+| VDD | supply | core rail | | 1.08 to 1.32 V in fast mode, 0.855 to 0.945 V in low mode |
+| VSS | ground | | | substrate and NMOS bulk |
+| A[4:0] | input | core | 4.2 fF | A[0] column of the pair, A[4:1] row. Word w sits in row w[4:1] |
+| D[3:0] | input | core | 4.7 fF | write data |
+| Q[3:0] | output | core | | read data, valid from read access until the next PRE |
+| PRE | input | always-on | 136 fF | precharge phase, high while idle |
+| WLE | input | always-on | 32 fF | wordline phase |
+| WE | input | always-on | 98 fF | write, stable over the access |
+| FAST | input | always-on | 107 fF | 1 fast, 0 low, changed only while idle |
+
+The capacitances are charge over swing at tt from the `power` bench (extracted). The always-on rail is 1.08 to 1.32 V and may sit up to 0.24 V below a fast-mode core. Every phase input lands only on gates whose NMOS outweighs their PMOS, so no level shifter is needed in either direction. Q is a static CMOS output on the core rail.
+
+## Modes and phases
+
+An access is a precharge phase, a wordline phase and a latch phase, each a whole number of 2.5 ns ticks of the sequencer's clock. PRE falls and WLE rises on the same edge.
+
+| Phase | Fast ticks | Low ticks | What happens |
+|---|---|---|---|
+| IDLE | | | PRE high, bitlines held at VDD. FAST may change only here |
+| PRE | 1 (2.5 ns) | 4 (10 ns) | bitlines restored, A and D pass the input latches and are decoded behind a low WLE |
+| WL | 2 (5 ns) | 8 (20 ns) | one wordline high. A read discharges BL or BLB, a write pulls DL or DLB through the mux |
+| LAT | 1 (2.5 ns) | 4 (10 ns) | wordline and precharge off, bitlines and Q hold, the client samples Q |
+
+Accesses run back to back at exactly 4 ticks (10 ns) in fast mode and 16 ticks (40 ns) in low mode. The sequencer registers a request in IDLE and on the last LAT tick, and it passes through IDLE for one tick when the requested mode differs from the current one.
+
+## Timing of A and D
+
+A and D pass the input latches while PRE is high. They must be valid from the clock edge that takes the request until one tick (2.5 ns) after PRE falls. The latches close through a local inverter as PRE falls, on the same edge that raises WLE, so a change on that edge races the latch. The clients of the macro and column benches change A and D exactly one tick after PRE falls, and the timed model turns any change within that hold time into an unknown word.
+
+The address must also reach the selected wordline within the precharge phase. From the A pin through the open latch and the decoder to the wordline at 50%, with WLE held high, this takes at most 0.68 ns in fast mode and 1.55 ns in low mode (ss_cold, `model` bench, schematic decoder), against phases of 2.5 ns and 10 ns.
+
+## Cutover
+
+The chip selects low mode (FAST = 0) and waits for IDLE before it lowers the core rail, and it raises the rail again before it selects fast mode. Low mode works at any core level from 0.855 to 1.32 V, so the ramp may run while low-mode accesses continue. The cells hold their data through the ramps in both directions. The `macro` bench runs the whole sequence with the sequencer in Icarus: four words (rows 0 and 15, both columns) written and read in fast mode, the rail lowered in 50 ns and read in low mode, the complements written and read, the rail raised and read in fast mode. It reads every word back at every corner (rows function_typical and function, 0 errors, extracted). Every write flips every bit of its word. The client moves A and D one tick after PRE falls, in the middle of every fast-mode wordline, and no other word changes.
+
+## Timing
+
+Read access runs from the WLE pin at half the always-on rail to Q at 90% of the core rail, on the worst bit that reads a 1.
+
+![Read access per corner and mode](img/read_access.png)
+
+| Corner | Fast, macro | Fast, model | Low, macro | Low, model | Model agreement fast, low |
+|---|---|---|---|---|---|
+| tt | 1.079 ns | 1.078 ns | 2.439 ns | 2.469 ns | 0.01%, 0.33% |
+| ss_cold | 1.949 ns | 1.959 ns | 5.233 ns | 5.262 ns | 0.46%, 0.35% |
+| ff_hot | 0.738 ns | 0.735 ns | 1.402 ns | 1.407 ns | 0.54%, 0.71% |
+| sf_cold | 1.527 ns | 1.534 ns | 3.681 ns | 3.757 ns | 0.40%, 1.34% |
+| fs_hot | 1.337 ns | 1.329 ns | 2.484 ns | 2.495 ns | 0.16%, 0.12% |
+
+The limits are 5 ns in fast mode and 15 ns in low mode. The macro columns come from the `macro` bench (extracted). The model columns come from the `model` bench, which runs the decoder with its wordline, the bitline discharge to the buffer's trip point, the output buffer, the write and the restore as separate ngspice runs, writes their delays into a parameter file and runs the timed model `model/cb_macro_model.sv` on it in Icarus. The agreement is taken against one end-to-end read, WLE pin to Q at the far row, on the column benches' circuit, run apart from the runs that feed the model (extracted).
+
+The periphery is sized against the decoder's critical path, from the latch output to a wordline rising through 50%, worst over both predecoders and both address edges. Restore runs from the PRE pin to the far bitline at 90% of the rail after a full write swing, and write from the WLE pin to the far-row bitline at 10% of the rail against the cell. Both must stay below the decoder path, and the worst ratios are these (`column_fast` and `column_low` benches, extracted):
+
+| Ratio | Fast | Low |
+|---|---|---|
+| restore over decoder | 0.554 (ff_hot) | 0.347 (fs_hot) |
+| write over decoder | 0.772 (ff_hot) | 0.592 (ff_hot) |
+
+![Restore and write over the decoder path](img/ratios.png)
+
+The precharge is off at least 0.067 ns in fast mode and 0.062 ns in low mode before the first wordline reaches 10% of the rail (ff_hot), and the half-selected cell of the other column keeps its value at every corner. With the always-on rail at 1.08 V under the 1.32 V core of ff_hot, the fast write ratio is 0.890 and the restore ratio 0.707.
+
+The model's delays at ss_cold, the corner of the longest reads, are given below in ns. The parameter files of every corner are in `model/params/`, copied by `make model-params` from the `model` bench.
+
+| Delay | Fast | Low |
+|---|---|---|
+| WLE pin to far wordline at 50% | 0.395 | 0.772 |
+| WLE pin falling to far wordline at 50% | 0.430 | 0.971 |
+| wordline to DLB at the buffer trip | 1.114 | 3.169 |
+| DLB at the trip to Q at 90% | 0.450 | 1.321 |
+| wordline to far cell written | 0.130 | 0.312 |
+| PRE pin to far bitline at 90% | 0.223 | 0.291 |
+| A pin to selected wordline, WLE high | 0.676 | 1.550 |
+
+The model reads its delays from a text file of `name value` lines and stops on a missing, repeated, unknown or out-of-range entry. Q goes unknown, or the written word does, when a phase is too short for the corner: a precharge shorter than the restore, an address that changes within the setup or hold time, a wordline that is not up for the bitline time before it goes off, a write wordline shorter than the wordline delay plus the write time, a wordline still on when PRE rises, or FAST or WE changing while PRE is low. A 32-word checkerboard and its inverse, written and read in both modes through the sequencer on the model with each corner's delays, give 0 errors at every corner (row model_checkerboard).
+
+## Power
+
+At tt in fast mode, with reads and writes alternating at 100 MHz, the macro draws 132.8 uW from the core rail (limit 150 uW, `power` bench, extracted). The charge of the macro's own input gates is drawn through the pins by the nets that drive them, as in Liberty. The `power` bench measures it with the last driver stages on rails of their own against an unloaded copy of the drivers in the same deck: 31.3 uW through PRE, WLE and WE from the always-on rail and 2.2 uW through A and D, 33.45 uW in all.
+
+## Leakage
+
+Idle in low mode at ff_hot (0.945 V, 85 C), with PRE high and both precharge legs on, the macro draws 622.4 nA from the core rail (`leakage` bench, extracted). This misses the stretch limit of 500 nA. A copy of the leakage deck with each block of the macro on its own zero-volt source, run once outside CI with the same netlists and models, gave 295 nA in the four slices, 164 nA in the decoder, 104 nA in the 120 array cells outside the slices and 60 nA in the input latches. The same deck with the 128 cells alone gave 156 nA.
+
+## Cell stability
+
+The SNM is taken from butterfly curves of the extracted cell at each corner's low-mode rail, over 50 fixed-seed mismatch samples per corner (`snm` bench with `measure/snm.py`). The worst read SNM is 122.1 mV (fs_hot, sample 14, limit 60 mV) and the worst write SNM 318.6 mV (sf_cold, sample 24, limit 200 mV).
+
+| Corner | Read SNM worst, mean, sigma (mV) | Write SNM worst, mean, sigma (mV) |
+|---|---|---|
+| tt | 166.7, 185.9, 10.7 | 365.3, 384.7, 8.6 |
+| ss_cold | 183.6, 200.5, 11.2 | 335.2, 367.7, 10.9 |
+| ff_hot | 129.1, 149.5, 10.4 | 369.8, 392.9, 9.3 |
+| sf_cold | 191.6, 210.0, 11.3 | 318.6, 364.2, 16.2 |
+| fs_hot | 122.1, 141.5, 10.4 | 336.9, 360.1, 9.9 |
+
+![Butterfly curves of the worst samples](img/butterfly.png)
+
+## Area and layout
+
+The bitcell is 2.74 by 2.38 um (6.52 um2), with BL and BLB on Metal2, the wordline on Metal3 and both rails on Metal1 shared with the mirrored rows. The column-pair slice is 5.48 by 51.73 um, two cell pitches wide, and holds the precharge of both columns, their far-row cells, the mux, the write stacks of both legs and the output buffer. Both pass the kit's DRC and match their schematics in netgen (`signoff run signoff/colslice.toml`). In a row of three slices extracted flat, each bitline of the middle slice sees 17.49 fF, and the four agree within 0.02%. The rest of the array, the decoder and the latches are not drawn yet.
+
+![Column-pair slice](img/colslice.png)
+
+## Kit rules
+
+The project measures two of the kit's rules on the drawn cells with its own script, `measure/kit_rules.py`, which `make test` runs on the built bitcell and slice.
+
+| Rule | Limit | Bitcell | Slice |
+|---|---|---|---|
+| LU.b, farthest N+ outside a well from a substrate tie | at most 20 um | 1.079 um | 14.225 um |
+| Metal1 space beside a line wider than 0.3 um, run above 1 um | at least 0.22 um | no such line | 0.300 um |
+| Metal2 to Metal5 space beside a line wider than 0.39 um, run above 1 um | at least 0.24 um | no such line | no such line |
+| space where width and run pass 10 um | at least 0.6 um | no such line | no such line |
+| TopMetal2 space beside a line wider than 5 um, run above 50 um | at least 5 um | no such line | no such line |
+
+## Sequencer
+
+The sequencer goes through the kit's stock OpenROAD flow on sg13g2_stdcell at 400 MHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, a 5% timing derate and its outputs loaded with the pin capacitances above (`flow` bench, routed). It comes to 77 cells and 1246.5 um2 of cell area, fill excluded, on a 140 by 140 um die.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack | 0.548 ns | 1.411 ns |
+| hold slack | 0.483 ns | 0.198 ns |
+
+Routing leaves no DRC violation and no open net. The `logic` bench runs the sequencer with the timed model at the delays of each corner, through back-to-back accesses in both modes, mode changes with and without gaps, the cutover order of the macro bench, a checkerboard and 200 random accesses, and finds no failure. Its reset test finds no unknown output.
+
+## Not in the design
+
+The macro has no feedback amplifier and no self-biased block, so it has no stability or start-up figure. Nothing is trimmed.
