@@ -12,9 +12,11 @@ vcore core 0 {vcore}
 .param s2={tb+2*tacc}
 .param tend={tb+3*tacc+tpre}
 
-vpre pre_src 0 pwl(0 {vaon} {s0+tpre} {vaon} {s0+tpre+edge} 0 {s1} 0 {s1+edge} {vaon}
-+ {s1+tpre} {vaon} {s1+tpre+edge} 0 {s2} 0 {s2+edge} {vaon} {s2+tpre} {vaon} {s2+tpre+edge} 0
-+ {s2+tacc} 0 {s2+tacc+edge} {vaon})
+* PRE's edges move by skew against WLE's, late when positive.
+.param skew=0
+vpre pre_src 0 pwl(0 {vaon} {s0+tpre+skew} {vaon} {s0+tpre+skew+edge} 0 {s1+skew} 0 {s1+skew+edge} {vaon}
++ {s1+tpre+skew} {vaon} {s1+tpre+skew+edge} 0 {s2+skew} 0 {s2+skew+edge} {vaon} {s2+tpre+skew} {vaon}
++ {s2+tpre+skew+edge} 0 {s2+tacc+skew} 0 {s2+tacc+skew+edge} {vaon})
 vwle wle_src 0 pwl(0 0 {t0} 0 {t0+edge} {vaon} {tb-tdec/2} {vaon} {tb-tdec/2+edge} 0
 + {s0+tpre} 0 {s0+tpre+edge} {vaon} {s0+tpre+twl} {vaon} {s0+tpre+twl+edge} 0
 + {s1+tpre} 0 {s1+tpre+edge} {vaon} {s1+tpre+twl} {vaon} {s1+tpre+twl+edge} 0
@@ -85,7 +87,9 @@ let rd = trd - twle2
 * PRECHARGE OFF AHEAD OF THE WORDLINE
 * Both legs must be off, so the lower of the two gates is taken.
 let pgmin = 0.5*(v(xs.xpre0_pg1) + v(xs.xpre0_pg2) - abs(v(xs.xpre0_pg1) - v(xs.xpre0_pg2)))
-meas tran tpgstart when v(pre)=$&pinhalf fall=1
+* Timed from the earlier phase edge at the pins, so that a late PRE still shows the overlap.
+meas tran tprefall when v(pre)=$&pinhalf fall=1
+let tpgstart = min(tprefall, twle0)
 meas tran tpgoff when pgmin=$&high rise=1 td=$&tpgstart
 meas tran twlon when v(wl15)=$&low rise=1 td=$&tpgstart
 

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {six times the NMOS, raises the trip point so Q rises early on a falling DLB} 40 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP w=3.0u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {six times the NMOS, raises the trip point so Q rises early on a falling DLB; 0.18 um long, to leak less in idle, as the read has margin} 40 -150 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 lab=DLB}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {LOCAL PHASE INVERTER} -300 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPPH w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {runs from VDD, so PRE from the always-on rail lands on gates only} -160 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPPH w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {runs from VDD, so PRE from the always-on rail lands on gates only; minimum and long, so a PRE high 0.24 V below the core leaks little and the pin sees little gate} -160 -350 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -180 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -180 -300 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l3 lab=PRE}

@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} -680 170 0 0 {name=l29 lab=db}
 C {devices/lab_pin.sym} -720 200 0 0 {name=l30 lab=D}
 C {devices/lab_pin.sym} -680 200 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} -680 230 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=MPFS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NMOS-heavy, so a FAST high below the core still pulls slow to ground} -460 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=MPFS w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS-heavy, so a FAST high below the core still pulls slow to ground; long, so it leaks little then} -460 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -480 70 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -480 100 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l35 lab=FAST}
@@ -149,8 +149,8 @@ C {devices/lab_pin.sym} -600 570 0 0 {name=l101 lab=n9}
 C {devices/lab_pin.sym} -640 600 0 0 {name=l102 lab=slow}
 C {devices/lab_pin.sym} -600 600 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} -600 630 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 380 0 0 {name=MPE2 w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the second leg's two EN gates} -360 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 380 0 0 {name=MPE2 w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the second leg's two EN gates; 2 um, as the low-mode write ratio stays near 0.6 and this device leaks in idle} -360 330 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -380 350 0 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} -380 380 0 0 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} -420 380 0 0 {name=l107 lab=en2b}

@@ -27,10 +27,10 @@ set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports rst_n]
 # Loads in pF. pre, wle, write and fast_q drive the macro's PRE, WLE, WE and
 # FAST pins at the capacitances measured by the power bench. lat and busy go
 # to the client's logic and carry a small client load.
-set_load 0.136 [get_ports pre]
-set_load 0.032 [get_ports wle]
-set_load 0.098 [get_ports write]
-set_load 0.107 [get_ports fast_q]
+set_load 0.078 [get_ports pre]
+set_load 0.080 [get_ports wle]
+set_load 0.099 [get_ports write]
+set_load 0.118 [get_ports fast_q]
 set_load 0.010 [get_ports {lat busy}]
 
 # The macro's phase pins and the client's registers act on the next edge, so a

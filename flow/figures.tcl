@@ -35,6 +35,46 @@ foreach corner {slow fast} {
     > $reports/figures_$corner.rpt
 }
 
+# PRE TO WLE SKEW
+
+# The pin check catches a port that get_ports did not find, since an empty
+# -to list times every endpoint instead.
+proc arrival_ns { min_max corner edge port } {
+  set ends [find_timing_paths -path_delay $min_max -scenes $corner \
+    -${edge}_to [get_ports $port]]
+  if { [llength $ends] != 1 } {
+    error "no $min_max path to $port $edge at corner $corner"
+  }
+  set point [lindex [get_property [lindex $ends 0] points] end]
+  set arrival [get_property $point arrival]
+  if { [get_full_name [get_property $point pin]] ne $port
+       || ![string is double -strict $arrival] || abs($arrival) > 1e3 } {
+    error "no $min_max arrival at $port $edge at corner $corner: $arrival"
+  }
+  return $arrival
+}
+
+set skew_rows [list [format "%-6s %10s %10s %10s %10s %10s" corner \
+  pre_late pre_early wle_late wle_early skew]]
+set skew_worst ""
+foreach corner {slow fast} {
+  set pre_late [arrival_ns max $corner fall pre]
+  set pre_early [arrival_ns min $corner fall pre]
+  set wle_late [arrival_ns max $corner rise wle]
+  set wle_early [arrival_ns min $corner rise wle]
+  set skew [expr {max($pre_late - $wle_early, $wle_late - $pre_early)}]
+  if { $skew_worst eq "" || $skew > $skew_worst } {
+    set skew_worst $skew
+  }
+  lappend skew_rows [format "%-6s %10.4f %10.4f %10.4f %10.4f %10.4f" $corner \
+    $pre_late $pre_early $wle_late $wle_early $skew]
+}
+set stream [open $reports/figures_skew.rpt w]
+puts $stream "PRE falling and WLE rising at the output ports, ns"
+puts $stream [join $skew_rows \n]
+close $stream
+lappend lines "pre_wle_skew_ns = [format %.4f $skew_worst]"
+
 # ROUTING
 
 set block [ord::get_db_block]

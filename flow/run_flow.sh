@@ -58,7 +58,8 @@ fi
 
 number='-?[0-9]+(\.[0-9]+)?'
 for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns \
-            hold_slack_fast_ns violations routed_area_um2 cell_count; do
+            hold_slack_fast_ns pre_wle_skew_ns violations routed_area_um2 \
+            cell_count; do
   count=$(grep -cE "^$name = " "$figures" || true)
   line=$(grep -E "^$name = " "$figures" || true)
   if [[ $count -ne 1 || ! $line =~ ^$name\ =\ $number$ ]]; then

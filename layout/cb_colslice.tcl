@@ -3,7 +3,7 @@ set width 5.48
 source [file join [pwd] layout common.tcl]
 addpath $root/build/layout
 
-# Abutment box and labels of a drawn block, read from its .mag file in 5 nm units
+# Abutment box and labels of a drawn block, read from its .mag file
 proc block_text {name} {
     global root
     set file [open $root/build/layout/$name.mag]
@@ -12,18 +12,29 @@ proc block_text {name} {
     return $text
 }
 
+# Magic saves a cell in 10 nm units, or in 5 nm units under "magscale 1 2" when its
+# shapes need them, so the scale is read from each file.
+proc block_units {text} {
+    if {[regexp {magscale (\d+) (\d+)} $text -> num den]} {
+        return [expr {100.0 * $den / $num}]
+    }
+    return 100.0
+}
+
 proc block_height {name} {
-    if {![regexp {string FIXED_BBOX 0 0 \d+ (\d+)} [block_text $name] -> top]} {
+    set text [block_text $name]
+    if {![regexp {string FIXED_BBOX 0 0 \d+ (\d+)} $text -> top]} {
         error "$name has no abutment box"
     }
-    return [expr {$top / 200.0}]
+    return [expr {$top / [block_units $text]}]
 }
 
 proc label_y {name net} {
-    if {![regexp "rlabel metal3 \[-0-9\]+ (\[-0-9\]+) \[-0-9\]+ \[-0-9\]+ \[0-9\]+ $net\n" [block_text $name] -> y]} {
+    set text [block_text $name]
+    if {![regexp "rlabel metal3 \[-0-9\]+ (\[-0-9\]+) \[-0-9\]+ \[-0-9\]+ \[0-9\]+ $net\n" $text -> y]} {
         error "$name has no Metal3 label $net"
     }
-    return [expr {$y / 200.0}]
+    return [expr {$y / [block_units $text]}]
 }
 
 # Place a block with its lower-left corner at (x, y), mirrored left-right when asked
@@ -63,6 +74,16 @@ rect metal2 2.34 $dout_y 2.54 $write_y
 # Supplies run the full height; each block lands on them through its own via stacks.
 foreach {x net} {0.82 VSS 4.66 VSS 1.92 VDD 3.56 VDD} {
     rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+}
+
+# WLE reaches the precharge line from the write block's line on a single strap on the
+# centre line, which keeps DL and DLB symmetric under it. Its vias belong to the slice,
+# because one on the precharge blocks' shared edge would straddle two mirrored cells.
+set wle_write [expr {$write_y + [label_y cb_write WLE]}]
+set wle_pre [expr {$pre_y + [label_y cb_precharge WLE]}]
+rect metal4 2.64 [expr {$wle_write - 0.15}] 2.84 [expr {$wle_pre + 0.15}]
+foreach y [list $wle_write $wle_pre] {
+    rect via3 2.64 [expr {$y - 0.10}] 2.84 [expr {$y + 0.10}]
 }
 
 # FAST reaches the precharge line from the write block's line. It takes one strap over

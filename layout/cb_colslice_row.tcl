@@ -8,15 +8,22 @@ addpath $root/build/layout
 set file [open $root/build/layout/cb_colslice.mag]
 set slice [read $file]
 close $file
+
+# Magic saves the slice in 10 nm units, or in 5 nm units under "magscale 1 2" when its
+# shapes need them.
+set units 100.0
+if {[regexp {magscale (\d+) (\d+)} $slice -> num den]} {
+    set units [expr {100.0 * $den / $num}]
+}
 regexp {string FIXED_BBOX 0 0 \d+ (\d+)} $slice -> top
-set height [expr {$top / 200.0}]
+set height [expr {$top / $units}]
 
 proc label_y {net} {
-    global slice
+    global slice units
     if {![regexp "rlabel metal3 \[-0-9\]+ (\[-0-9\]+) \[-0-9\]+ \[-0-9\]+ \[0-9\]+ $net\n" $slice -> y]} {
         error "cb_colslice has no Metal3 label $net"
     }
-    return [expr {$y / 200.0}]
+    return [expr {$y / $units}]
 }
 
 proc pin {name layer x y} {

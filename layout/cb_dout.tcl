@@ -8,18 +8,25 @@ box values 0 0 $width $height
 erase *
 
 # DEVICES
-# name, diffusion, left x, bottom y, finger width, fingers; gates run along x, fingers stack in y
-set devices {
-    MP pdiff 3.10 1.25 1.50 2
-    MN ndiff 3.10 3.19 0.50 1
-}
-set pmos_y 1.25
+# name, diffusion, left x, bottom y, finger width, fingers, gate length; gates run along x, fingers stack in y
+# The PMOS stack grows 0.10 with its longer gates and starts 0.10 lower to keep the n-well edge
+# 0.31 from the NMOS.
+set pmos_y 1.15
 set nmos_y 3.19
+set pmos_length 0.18
+set devices [list \
+    MP pdiff 3.10 $pmos_y 1.50 2 $pmos_length \
+    MN ndiff 3.10 $nmos_y 0.50 1 0.13]
+
+proc pmos_region {k} {
+    global pmos_y pmos_length
+    region $pmos_y $k $pmos_length
+}
 
 rect nwell -0.24 0.35 [expr {$width + 0.24}] 2.88
 
-foreach {name diffusion x y w count} $devices {
-    fingers $diffusion $x $y $w $count
+foreach {name diffusion x y w count length} $devices {
+    fingers $diffusion $x $y $w $count $length
 }
 
 # Taps: substrate under the VSS edge, n-well above the VDD edge
@@ -41,11 +48,12 @@ rect metal1 0 [expr {$height - 0.13}] $width [expr {$height + 0.13}]
 rect metal1 0.20 0.00 [expr {$width - 0.20}] 0.95
 rect metal1 0.20 4.27 [expr {$width - 0.20}] $height
 
-# PMOS sources tied on the right down to the VDD band, drain strap reaching Q on the left
-rect metal1 3.21 [expr {[region $pmos_y 0] - 0.15}] 5.05 [expr {[region $pmos_y 0] + 0.15}]
-rect metal1 3.21 [expr {[region $pmos_y 2] - 0.15}] 5.05 [expr {[region $pmos_y 2] + 0.15}]
-rect metal1 4.85 0.95 5.05 [expr {[region $pmos_y 2] + 0.15}]
-rect metal1 2.935 [expr {[region $pmos_y 1] - 0.15}] 4.49 [expr {[region $pmos_y 1] + 0.15}]
+# PMOS sources tied on the right down to the VDD band, drain strap reaching Q on the left.
+# The lower source row now sits too close to the band for wide Metal1, so it joins it.
+rect metal1 3.21 0.95 5.05 [expr {[pmos_region 0] + 0.15}]
+rect metal1 3.21 [expr {[pmos_region 2] - 0.15}] 5.05 [expr {[pmos_region 2] + 0.15}]
+rect metal1 4.85 0.95 5.05 [expr {[pmos_region 2] + 0.15}]
+rect metal1 2.935 [expr {[pmos_region 1] - 0.15}] 4.49 [expr {[pmos_region 1] + 0.15}]
 
 # NMOS drain to Q, source up to the VSS band
 rect metal1 2.935 [expr {[region $nmos_y 0] - 0.15}] 3.55 [expr {[region $nmos_y 0] + 0.15}]
@@ -59,7 +67,7 @@ rect metal2 4.01 2.975 4.21 $height
 # METAL2 TRACKS
 # Q leaves through the bottom edge; x 2.34 to 2.54 stays free for the D track
 rect metal2 2.94 0 3.14 [expr {[region $nmos_y 0] + 0.145}]
-foreach y [list [region $pmos_y 1] [region $nmos_y 0]] {
+foreach y [list [pmos_region 1] [region $nmos_y 0]] {
     rect via1 2.94 [expr {$y - 0.10}] 3.14 [expr {$y + 0.10}]
 }
 

@@ -173,7 +173,7 @@ foreach {name row} [list enb0 $e0 enb1 $e1 enb2 $e2 en2b0 $e3 en2b1 $f1 \
 set devices [list \
     MPEN pdiff $xp 2.00 [span $e0 $e3] \
     MNEN ndiff $xn 1.00 [span $e0 $e3] \
-    MPE2 pdiff $xp 2.00 [span $e3 $f2] \
+    MPE2 pdiff $xp 2.00 [span $e3 $f1] \
     MNE2 ndiff $xn 1.00 [span $e3 $f2] \
     MPA2 pdiff $xp 0.60 [span $b0 $b1] \
     MNA2 ndiff $xn 0.80 [span $b0 $b1] \
@@ -181,7 +181,6 @@ set devices [list \
     MNB2 ndiff $xn 0.80 [span $b1 $b2] \
     MPDB pdiff $xp 1.20 [span $d0 $d1] \
     MNDB ndiff $xn 0.60 [span $d0 $d1] \
-    MPFS pdiff $xp 0.30 [span $s0 $s1] \
     MNFS ndiff $xn 0.60 [span $s0 $s1] \
     MPEB pdiff $xp 0.60 [list [expr {$a0 - 0.15}] [expr {$a1 + 0.12}]] \
     MPEA pdiff $xp 0.30 [span $a1 $a2] \
@@ -200,19 +199,23 @@ rect nwell -0.24 [expr {$e0 - 0.46}] 2.91 [expr {$height - 0.35}]
 rect metal1 0.20 [expr {$e1 - 0.13}] 0.40 $height
 
 # EN AND EN2 INVERTERS
-# en | enb | VDD, VSS | enb | en | enb | VDD, VSS | en2b | en2 | en2b | VDD, VSS
+# en | enb | VDD, VSS | enb | en | enb | VDD, VSS | en2b | en2 | en2b | VSS
+# MPE2 keeps only the lower of its two fingers; the upper en2b line starts in the gap.
 foreach y [list $e0 $e2 $f1] {
     row pdc $xp [expr {$xp + 2.00}] $y {} 3.40
     row ndc $xn [expr {$xn + 1.00}] $y
 }
-foreach y [list $e1 $e3 $f2] {
+foreach y [list $e1 $e3] {
     row pdc $xp [expr {$xp + 2.00}] $y 0.20
+}
+foreach y [list $e1 $e3 $f2] {
     row ndc $xn [expr {$xn + 1.00}] $y
     via1_at 3.60 $y
 }
-foreach y [list $g_enb0 $g_enb1 $g_enb2 $g_en2b0 $g_en2b1] {
+foreach y [list $g_enb0 $g_enb1 $g_enb2 $g_en2b0] {
     line $y 0.42 4.40
 }
+line $g_en2b1 2.81 4.40
 
 # en: riser to the strap, the two drain rows joined in the gap, then up the outside to MNA2
 rect metal1 3.85 10.50 4.15 $e0
@@ -259,16 +262,26 @@ gate_pad 2.44 $d0 $g_d
 via1_at 2.44 $d0
 
 # SLOW INVERTER
-# VDD, VSS | FAST | slow
-row pdc $xp [expr {$xp + 0.30}] $s0 0.20
+# VSS | FAST | slow on the NMOS side. The 0.5 um PMOS gate does not fit between two rows, so the
+# PMOS lies along row s1 instead (VDD | FAST | slow from the left) with its gate standing on the
+# FAST line. It sits 0.03 above the row to clear that line and 0.21 right of MPEB.
 row ndc $xn [expr {$xn + 0.60}] $s0 {} 3.80
 via1_at 3.60 $s0
-row pdc $xp [expr {$xp + 0.30}] $s1 {} 3.60
 row ndc $xn [expr {$xn + 0.60}] $s1
-via1_at 1.88 $s1
-line $g_fast 0.42 4.00
+line $g_fast 1.75 4.00
 gate_pad 2.44 $s0 $g_fast
 via1_at 2.44 $s0
+
+set mpfs_y [expr {$s1 + 0.03}]
+rect pdiff 1.41 [expr {$mpfs_y - 0.15}] 2.59 [expr {$mpfs_y + 0.15}]
+rect poly 1.75 [expr {$g_fast - 0.065}] 2.25 [expr {$mpfs_y + 0.33}]
+foreach x {1.48 2.36} {
+    rect pdc $x [expr {$mpfs_y - 0.08}] [expr {$x + 0.16}] [expr {$mpfs_y + 0.08}]
+}
+rect metal1 0.20 [expr {$mpfs_y - 0.13}] 1.64 [expr {$mpfs_y + 0.13}]
+rect metal1 2.36 [expr {$s1 - 0.13}] 3.60 [expr {$mpfs_y + 0.13}]
+via1_at 2.75 $mpfs_y
+rect metal2 1.78 [expr {$mpfs_y - 0.145}] 2.75 [expr {$mpfs_y + 0.145}]
 
 # NAND ENB
 # VDD, VSS | WE | enb, ne | WLE | VDD, enb | WLE | ne | WE | VSS
@@ -313,7 +326,7 @@ rect metal2 4.01 0 4.21 $height
 rect metal2 2.34 0 2.54 [expr {$d0 + 0.145}]
 pair metal2 0.76 2.055 0.96 7.11
 pair metal2 0.25 0.745 0.96 1.035
-rect metal2 1.78 0.745 1.98 [expr {$s1 + 0.145}]
+rect metal2 1.78 0.745 1.98 [expr {$mpfs_y + 0.145}]
 rect metal2 2.94 3.565 3.14 [expr {$f1 + 0.145}]
 rect metal2 0.76 10.705 0.96 [expr {$d1 + 0.145}]
 rect metal2 4.52 [expr {$g_enb0 - 0.145}] 4.72 [expr {$a2 + 0.145}]

@@ -53,22 +53,22 @@ proc cuts {layer x1 x2 y} {
     return [list $start [expr {$start + $count * 0.34 - 0.18}]]
 }
 
-# Centre height of source/drain region k of a device drawn at y
-proc region {y k} {
-    return [expr {$y + 0.15 + 0.51 * $k}]
+# Centre height of source/drain region k of a device drawn at y, with gates of the given length
+proc region {y k {length 0.13}} {
+    return [expr {$y + 0.15 + ($length + 0.38) * $k}]
 }
 
 # Device of stacked fingers with gates along x, contacted between and outside them
-proc fingers {diffusion x y w count} {
-    set length [expr {0.68 + 0.13 * $count + 0.38 * ($count - 1)}]
-    rect $diffusion $x $y [expr {$x + $w}] [expr {$y + $length}]
+proc fingers {diffusion x y w count {length 0.13}} {
+    set top [expr {$y + 0.68 + $length * $count + 0.38 * ($count - 1)}]
+    rect $diffusion $x $y [expr {$x + $w}] $top
     for {set k 0} {$k < $count} {incr k} {
-        set gate [expr {$y + 0.34 + 0.51 * $k}]
-        rect poly [expr {$x - 0.18}] $gate [expr {$x + $w + 0.18}] [expr {$gate + 0.13}]
+        set gate [expr {$y + 0.34 + ($length + 0.38) * $k}]
+        rect poly [expr {$x - 0.18}] $gate [expr {$x + $w + 0.18}] [expr {$gate + $length}]
     }
     set contact [expr {$diffusion eq "ndiff" ? "ndc" : "pdc"}]
     for {set k 0} {$k <= $count} {incr k} {
-        cuts $contact [expr {$x + 0.07}] [expr {$x + $w - 0.07}] [region $y $k]
+        cuts $contact [expr {$x + 0.07}] [expr {$x + $w - 0.07}] [region $y $k $length]
     }
 }
 

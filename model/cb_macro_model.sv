@@ -3,7 +3,8 @@
 
 module cb_macro_model #(
     parameter        PARAMS = "cb_macro_params.txt",
-    parameter real   T_HOLD = 2.5                     // A and D after PRE falls, one 400 MHz tick
+    parameter real   T_HOLD = 2.5,                    // A and D after PRE falls, one 400 MHz tick
+    parameter real   T_SKEW = 0.25                    // PRE falling after WLE rising, most the precharge allows
 ) (
     input  logic [4:0] A,
     input  logic [3:0] D,
@@ -191,8 +192,13 @@ module cb_macro_model #(
         join_none
     end
 
-    always @(negedge PRE)
+    // The precharge also turns off on WLE rising, which covers a PRE up to
+    // T_SKEW late. A later PRE fights the wordline and the write stacks.
+    always @(negedge PRE) begin
         pre_fell = $realtime;
+        if (WLE && $realtime - wle_rose > T_SKEW)
+            restored = 1'b0;
+    end
 
     // WORDLINE PHASE
     // PRE falls on the edge that raises WLE, so the precharge is taken to end

@@ -1,8 +1,8 @@
 .subckt cb_colslice BL0 BLB0 BL1 BLB1 WLF PRE FAST A0 D WE WLE Q VDD VSS
 
 * PRECHARGE
-xpre0 BL0 BLB0 PRE FAST VDD VSS cb_precharge
-xpre1 BL1 BLB1 PRE FAST VDD VSS cb_precharge
+xpre0 BL0 BLB0 PRE WLE FAST VDD VSS cb_precharge
+xpre1 BL1 BLB1 PRE WLE FAST VDD VSS cb_precharge
 
 * FAR-ROW CELLS
 xcell0 BL0 BLB0 WLF VDD VSS cb_bitcell

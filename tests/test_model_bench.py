@@ -135,6 +135,19 @@ def test_model_bad_file_fails(tmp_path, case, message):
     assert message in result.stdout + result.stderr
 
 
+# PRE AGAINST WLE
+
+def test_model_takes_a_late_pre_up_to_the_bound(tmp_path):
+    # Within 0.25 ns the words read back; at 0.3 ns the written word, and the
+    # word read with PRE that late, are unknown.
+    build = tmp_path / "skew.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), f'-Pskew_tb.FILE="{CASES / "params_good.txt"}"',
+                    str(ROOT / "model" / "cb_macro_model.sv"), str(CASES / "skew_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, cwd=tmp_path)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert printed == {"late_0.00": "a", "late_0.20": "5", "written_late_0.30": "x", "read_late_0.30": "x"}
+
+
 # CHECKERBOARD MEASUREMENT
 
 def checkerboard(tmp_path, params):
