@@ -75,7 +75,8 @@ model-params: netlists layout
 flow:
 	bash flow/run_flow.sh
 
-macro: netlists
+# The benches simulate the drawn cells extracted, so they need the layouts too.
+macro: netlists layout
 	signoff sim signoff/cutover_bank.toml macro --corner tt
 
 # SIGN-OFF
