@@ -132,3 +132,47 @@ column waveforms at ff_hot and the macro waveforms at ss_cold.
      - minor
      - The README gives each bench as a ratio to column_fast at the same corner, from one run.
      - the README's CPU table
+
+Review of the built macro
+-------------------------
+
+The macro with its drawn slice, timed model, sequencer flow and datasheet was
+reviewed by reading its netlists, benches, model, flow and sign-off logs, with
+short runs at one corner and the routed sequencer timed again at its output
+ports. R22 and R23 belong to the drawing of the whole macro and stay open until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Nothing bounded the skew between PRE falling and WLE rising at the pins, and the precharge turned off on PRE alone. With PRE 0.099 ns behind WLE at ff_hot the precharge margin was -0.011 ns; 0.25 ns behind, the fast write ratio was 1.77.
+     - serious
+     - Each column turns its precharge off on the earlier of PRE falling and WLE rising (pg1 = NAND(PRE, wleb)), for a skew of up to 0.25 ns either way. The datasheet gives the bound with the phase pins, and the timed model makes the access unknown when PRE falls more than 0.25 ns after WLE.
+     - rows precharge_margin_fast_skew, precharge_margin_low_skew and write_ratio_fast_skew (column benches at ff_hot, ``skew`` of -0.25 and 0.25 ns, always-on rail at 1.32 and 1.08 V); row pre_wle_skew (``flow`` bench, 0.135 ns); planted fault ``precharge_wle_removed.patch``; ``tests/test_model_bench.py``
+   * - R21
+     - In fast mode with the always-on rail at 1.08 V under a 1.32 V core the macro drew 25.4 uA idle at ff_hot, and the datasheet claimed that every phase input lands on an NMOS-heavy gate, which the latch's PRE inverter and the decoder's WLE inverter were not.
+     - minor
+     - The precharge's PRE device is a 0.15 by 0.5 um hold device, and the latch's PRE inverter and the FAST inverters have long PMOS. The datasheet states which first stages are ordinary inverters and gives the idle current at both always-on levels.
+     - ``idle_fast`` bench, row idle_fast_aon (1.811 uA at 1.08 V, 0.870 uA at 1.32 V, ff_hot)
+   * - R22
+     - The timing benches run the slice extracted alone, where the bitlines carry less load than in the row, and the cells are extracted one at a time.
+     - minor
+     - Open: the column and macro benches will take the drawn array once the whole macro is drawn.
+     - open, with the drawing of the whole macro
+   * - R23
+     - The bitcell's storage nodes carry unequal loads.
+     - minor
+     - Open: the nodes will be drawn as images of each other when the cell is next drawn.
+     - open, with the drawing of the whole macro
+   * - R24
+     - The bench drivers' comment gave PRE and WLE about 110 fF each.
+     - minor
+     - The comment gives the power bench's figures.
+     - reading of ``bench/drivers.inc``
