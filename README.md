@@ -142,9 +142,9 @@ Five planted faults are patches in `tests/faults/` that the sign-off applies to 
 | WE | input | always-on | 99 fF | write, stable over the access |
 | FAST | input | always-on | 118 fF | 1 fast, 0 low (second legs on), changed only while idle |
 
-The capacitances are charge over swing from the power bench at tt, on the extracted slice and cells (`signoff run signoff/cutover_bank.toml`, bench `power`). Most of FAST's is the wiring of its Metal4 straps beside the supply straps; FAST is static over an access. The always-on rail (1.08 to 1.32 V) may sit up to 0.24 V below a fast-mode core. The first gates on PRE and FAST, which hold a high input while idle, either have an NMOS that outweighs their PMOS or a minimum PMOS 0.5 um long, so a high input that leaves the PMOS barely off still switches them and draws little. The WLE inputs of the decoder (an ordinary inverter) and of the precharge and write blocks (NMOS-heavy gates) see the same while WLE is high, during an access only. The rows `write_ratio_fast_aon_low` and `restore_ratio_fast_aon_low` hold the timing of that case and `idle_fast_aon` the idle current, 1.811 uA at ff_hot with the always-on rail at 1.08 V and 0.870 uA at 1.32 V.
+The capacitances are charge over swing from the power bench at tt, on the extracted slice and cells (`signoff run signoff/cutover_bank.toml`, bench `power`). Most of FAST's is the wiring of its Metal4 straps beside the supply straps; FAST is static over an access. The always-on rail (1.08 to 1.32 V) may sit up to 0.24 V below a fast-mode core. The first gates on PRE and FAST, which hold a high input while idle, either have an NMOS that outweighs their PMOS or a minimum PMOS 0.5 um long, so a high input that leaves the PMOS barely off still switches them and draws little. The WLE inputs of the decoder (an ordinary inverter) and of the precharge and write blocks (NMOS-heavy gates) see the same while WLE is high, during an access only. The rows `write_ratio_fast_aon_low` and `restore_ratio_fast_aon_low` hold the timing of that case and `idle_fast_aon` the idle current, 1.811 uA at ff_hot with the always-on rail at 1.08 V and 0.870 uA at 1.32 V (`idle_fast` bench, extracted).
 
-PRE and WLE switch on the same clock edge, and either may reach the pins up to 0.25 ns before the other. Each precharge column turns off on whichever comes first: its first-leg gate is NAND(PRE, wleb), where wleb is WLE through a local NMOS-heavy inverter, and its second leg follows in low mode. The routed sequencer keeps the two within 0.135 ns (`flow` bench).
+PRE and WLE switch on the same clock edge, and either may reach the pins up to 0.25 ns before the other. Each precharge column turns off on whichever comes first: its first-leg gate is NAND(PRE, wleb), where wleb is WLE through a local NMOS-heavy inverter, and its second leg follows in low mode. The routed sequencer keeps the two within 0.135 ns, late arrival against early over both of its corners (`flow` bench, routed).
 
 The macro draws 142.7 uW from the core rail at tt in fast mode, with reads and writes alternating at 100 MHz. The charge of its own input gates is drawn through the pins by whatever drives them, as in Liberty, and the power bench measures it apart with the last driver stages on rails of their own, against an unloaded copy of the drivers in the same deck. It comes to 29.8 uW through PRE, WLE and WE from the always-on rail and 2.2 uW through A and D (`pin_charge_uw` = 32.05 uW).
 
