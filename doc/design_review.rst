@@ -176,3 +176,8 @@ then.
      - minor
      - The comment gives the power bench's figures.
      - reading of ``bench/drivers.inc``
+   * - R25
+     - The documents gave bench-driven delays as the macro's own. Behind the sequencer's sg13g2_buf_1 phase outputs every pin delay is longer.
+     - minor
+     - The datasheet and README state the phase drive and the Q load.
+     - reading of both

@@ -41,8 +41,8 @@ Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the n
 | precharge_margin_fast_skew, precharge_margin_low_skew (PRE 0.25 ns late and early, always-on rail 1.32 and 1.08 V) | at least 0 ns | 0.063, 0.084 ns | ff_hot | met, extracted |
 | write_ratio_fast_skew (same cases) | below 1.0 | 0.933 | ff_hot | met, extracted |
 | halfselect_fast, halfselect_low (neighbour cell lost) | 0 | 0 | every corner | met, extracted |
-| write_ratio_fast_aon_low (always-on rail 1.08 V, core 1.32 V) | below 1.0 | 0.936 | ff_hot | met, extracted |
-| restore_ratio_fast_aon_low (same rails) | below 1.0 | 0.744 | ff_hot | met, extracted |
+| write_ratio_fast_aon_low (always-on rail 1.08 V, core 1.32 V, PRE and WLE driven through the benches' inverter and cb_wldrv) | below 1.0 | 0.936 | ff_hot | met, extracted |
+| restore_ratio_fast_aon_low (same rails, PRE and WLE driven through the benches' inverter and cb_wldrv) | below 1.0 | 0.744 | ff_hot | met, extracted |
 | pin_charge (PRE, WLE, WE, A and D) | at most 36.21 uW | 32.05 uW | tt | met, extracted |
 | idle_fast_aon (fast-mode idle current, always-on rail 1.08 and 1.32 V) | at most 1.82 uA | 1.811 uA | ff_hot | met, extracted |
 | data_retention (stretch, worst of 50 samples) | at most 855 mV | 165 mV | fs_hot | met, extracted cell |
@@ -53,6 +53,8 @@ Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the n
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.479, 0.197 ns | flow's slow, fast | met, routed |
 | flow_violations (routing DRC and open nets) | 0 | 0 | | met, routed |
 | pre_wle_skew (PRE falling against WLE rising at the sequencer's pins) | at most 0.25 ns | 0.135 ns | flow's slow | met, routed |
+
+Every delay, ratio and margin that the column, macro and model benches give above and below, and the model's delays and agreement, are taken with PRE and WLE each driven through an inverter and then one cb_wldrv wordline driver for each column-pair slice (one on the column and model benches, four in parallel on the macro bench). The routed sequencer drives PRE, WLE and WE through single sg13g2_buf_1 cells, whose slower edges make every delay from these pins longer. In a run outside CI with those cells on the phase pins (macro with the bitcell and the slice extracted), the write ratio over the select path (latch output to wordline) is above 1.0 at ss_cold, and at ff_hot and tt with the always-on rail at 1.08 V, and the model's read access falls further short of the transistors.
 
 The rows from precharge_margin to data_retention and pre_wle_skew are the project's own. The SNM bench runs the extracted cell, whose devices have the schematic's sizes. Run on the schematic cell (`signoff sim signoff/cutover_bank.toml snm --corner fs_hot --schematic`), the worst read SNM is 117.7 mV at sample 44, against 122.1 mV at sample 14 on the extracted cell: the fixed-seed draws fall on the devices in another order in the extracted netlist. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
 
@@ -136,7 +138,7 @@ Five planted faults are patches in `tests/faults/` that the sign-off applies to 
 | VSS | ground | | | substrate and NMOS bulk |
 | A[4:0] | input | core | 4.3 fF each | A[0] selects the column of a pair, A[4:1] the row |
 | D[3:0] | input | core | 4.8 fF each | write data |
-| Q[3:0] | output | core | | read data, valid from read access until the next PRE |
+| Q[3:0] | output | core | | read data, valid from read access until the next PRE. The read access and the model's agreement hold for 10 fF on each Q. With a further gate input on each Q, the model's fast read access at fs_hot is more than 10% short of the transistors when the phase pins are driven by the routed sequencer's cells |
 | PRE | input | always-on | 78 fF | precharge phase, high while idle |
 | WLE | input | always-on | 80 fF | wordline phase |
 | WE | input | always-on | 99 fF | write, stable over the access |
@@ -167,7 +169,7 @@ The `flow` bench (`flow/run_flow.sh`) takes the sequencer through the kit's stoc
 
 `model/cb_macro_model.sv` has the macro's ports and reads the delays of one corner from a parameter file: the wordline rising and falling after WLE, the bitline discharge from the wordline to the output buffer's trip point, the buffer from its trip to Q at 90%, the write of the far cell, the restore and the address setup. Read access is the sum of the first three. Q, or the written word, goes unknown when a phase is too short for those delays, when A or D move within their setup or hold time, when PRE falls more than 0.25 ns after WLE rises, or when FAST or WE change while PRE is low.
 
-The `model` bench (`bench/model/model.py`) makes the parameter file at each corner from ngspice runs of the blocks, with the bitcell, slice and buffer extracted: the decoder with its wordline loads, the slice with 15 cells per column for the bitline, write and restore, and the buffer alone, driven by the data-line edge of the slice run replayed point by point. It then runs a checkerboard and its inverse through the sequencer on the model in Icarus, in both modes. The reference is one end-to-end read from the WLE pin to Q at the far row on the column benches' circuit (`bench/column_circuit.inc`), run apart from the block runs. The model's read access lies within 1.14% of it at every corner and in both modes.
+The `model` bench (`bench/model/model.py`) makes the parameter file at each corner from ngspice runs of the blocks, with the bitcell, slice and buffer extracted: the decoder with its wordline loads, the slice with 15 cells per column for the bitline, write and restore, and the buffer alone, driven by the data-line edge of the slice run replayed point by point. It then runs a checkerboard and its inverse through the sequencer on the model in Icarus, in both modes. The reference is one end-to-end read from the WLE pin to Q at the far row on the column benches' circuit (`bench/column_circuit.inc`), run apart from the block runs. With PRE and WLE driven through the benches' inverter and cb_wldrv, the model's read access lies within 1.14% of it at every corner and in both modes.
 
 The `logic` bench (`bench/logic/`) runs the sequencer with the model at the delays of each corner in `model/params/`. It checks every tick of the phase outputs, the phase lengths and spacing of back-to-back accesses in both modes, mode changes through IDLE, the cutover order of the macro bench with the data read back, a checkerboard and 200 random accesses, and its reset test counts any unknown output. The committed parameter files must match the model bench's fresh ones, so `make model-params` is run after any change to the circuit.
 

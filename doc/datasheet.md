@@ -12,7 +12,7 @@ Every figure below names the run that made it and says whether it comes from the
 | VSS | ground | | | substrate and NMOS bulk |
 | A[4:0] | input | core | 4.3 fF | A[0] column of the pair, A[4:1] row. Word w sits in row w[4:1] |
 | D[3:0] | input | core | 4.8 fF | write data |
-| Q[3:0] | output | core | | read data, valid from read access until the next PRE |
+| Q[3:0] | output | core | | read data, valid from read access until the next PRE. The read access and the model's agreement hold for 10 fF on each Q. With a further gate input on each Q, the model's fast read access at fs_hot is more than 10% short of the transistors when the phase pins are driven by the routed sequencer's cells |
 | PRE | input | always-on | 78 fF | precharge phase, high while idle |
 | WLE | input | always-on | 80 fF | wordline phase |
 | WE | input | always-on | 99 fF | write, stable over the access |
@@ -45,7 +45,7 @@ The chip selects low mode (FAST = 0) and waits for IDLE before it lowers the cor
 
 ## Timing
 
-Read access runs from the WLE pin at half the always-on rail to Q at 90% of the core rail, on the worst bit that reads a 1.
+Read access runs from the WLE pin at half the always-on rail to Q at 90% of the core rail, on the worst bit that reads a 1. Every delay, ratio and margin in this section, and the model's delays and agreement, are taken with PRE and WLE each driven through an inverter and then one cb_wldrv wordline driver for each column-pair slice (one on the column and model benches, four in parallel on the macro bench). The routed sequencer drives PRE, WLE and WE through single sg13g2_buf_1 cells, whose slower edges make every delay from these pins longer. In a run outside CI with those cells on the phase pins (macro with the bitcell and the slice extracted), the write ratio over the select path (latch output to wordline) is above 1.0 at ss_cold, and at ff_hot and tt with the always-on rail at 1.08 V, and the model's read access falls further short of the transistors.
 
 ![Read access per corner and mode](img/read_access.png)
 
@@ -68,7 +68,7 @@ The periphery is sized against the decoder's critical path, from the latch outpu
 
 ![Restore and write over the decoder path](img/ratios.png)
 
-The precharge is off at least 0.074 ns in fast mode and 0.082 ns in low mode before the first wordline reaches 10% of the rail (ff_hot), and the half-selected cell of the other column keeps its value at every corner. With the always-on rail at 1.08 V under the 1.32 V core of ff_hot, the fast write ratio is 0.936 and the restore ratio 0.744.
+The precharge is off at least 0.074 ns in fast mode and 0.082 ns in low mode before the first wordline reaches 10% of the rail (ff_hot), and the half-selected cell of the other column keeps its value at every corner. With the always-on rail at 1.08 V under the 1.32 V core of ff_hot, and PRE and WLE driven through the benches' inverter and cb_wldrv, the fast write ratio is 0.936 and the restore ratio 0.744.
 
 The column benches also run ff_hot with PRE moved 0.25 ns later and 0.25 ns earlier than WLE at the sources, with the always-on rail at 1.32 and 1.08 V. The margin is then taken from the earlier of the two pin edges.
 
