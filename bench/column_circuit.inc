@@ -1,9 +1,8 @@
 .include $ROOT/spice/cb_decoder.spice
 
 * PIN DRIVERS
-* PRE and WLE each end in one cb_wldrv, this slice's share of a phase driver with
-* one cb_wldrv per column-pair slice. The routed sequencer's single sg13g2_buf_1 on
-* each pin is weaker, and every delay from these pins is longer behind it.
+* PRE and WLE end in one cb_wldrv each, one slice's share of a driver with one per slice.
+* The routed sequencer's sg13g2_buf_1 on each pin is weaker and lengthens every pin delay.
 xdpre1 pre_src pre_n aon 0 cb_inv
 xdpre2 pre_n pre aon 0 cb_wldrv
 xdwle1 wle_src wle_n aon 0 cb_inv

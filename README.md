@@ -54,7 +54,7 @@ Each figure comes from `signoff run signoff/cutover_bank.toml`, which runs the n
 | flow_violations (routing DRC and open nets) | 0 | 0 | | met, routed |
 | pre_wle_skew (PRE falling against WLE rising at the sequencer's pins) | at most 0.25 ns | 0.135 ns | flow's slow | met, routed |
 
-Every delay, ratio and margin that the column, macro and model benches give above and below, and the model's delays and agreement, are taken with PRE and WLE each driven through an inverter and then one cb_wldrv wordline driver for each column-pair slice (one on the column and model benches, four in parallel on the macro bench). The routed sequencer drives PRE, WLE and WE through single sg13g2_buf_1 cells, whose slower edges make every delay from these pins longer. In a run outside CI with those cells on the phase pins (macro with the bitcell and the slice extracted), the write ratio over the select path (latch output to wordline) is above 1.0 at ss_cold, and at ff_hot and tt with the always-on rail at 1.08 V, and the model's read access falls further short of the transistors.
+Every delay, ratio and margin in this README from the column, macro and model benches, and the model's delays and agreement, are taken with PRE and WLE each driven through an inverter and then one cb_wldrv wordline driver for each column-pair slice (one on the column and model benches, four in parallel on the macro bench). The routed sequencer drives PRE, WLE and WE through single sg13g2_buf_1 cells, whose slower edges make every delay from these pins longer. In a run outside CI with those cells on the phase pins (macro with the bitcell and the slice extracted), the write ratio over the select path (latch output to wordline) is above 1.0 at ss_cold, and at ff_hot and tt with the always-on rail at 1.08 V, and the model's read access falls further short of the transistors.
 
 The rows from precharge_margin to data_retention and pre_wle_skew are the project's own. The SNM bench runs the extracted cell, whose devices have the schematic's sizes. Run on the schematic cell (`signoff sim signoff/cutover_bank.toml snm --corner fs_hot --schematic`), the worst read SNM is 117.7 mV at sample 44, against 122.1 mV at sample 14 on the extracted cell: the fixed-seed draws fall on the devices in another order in the extracted netlist. The slice also has a configuration of its own, `signoff/colslice.toml`, described under Layout.
 
@@ -138,7 +138,7 @@ Five planted faults are patches in `tests/faults/` that the sign-off applies to 
 | VSS | ground | | | substrate and NMOS bulk |
 | A[4:0] | input | core | 4.3 fF each | A[0] selects the column of a pair, A[4:1] the row |
 | D[3:0] | input | core | 4.8 fF each | write data |
-| Q[3:0] | output | core | | read data, valid from read access until the next PRE. The read access and the model's agreement hold for 10 fF on each Q. With a further gate input on each Q, the model's fast read access at fs_hot is more than 10% short of the transistors when the phase pins are driven by the routed sequencer's cells |
+| Q[3:0] | output | core | | read data, valid from read access until the next PRE. The read access and the model's agreement hold for 10 fF on each Q. With a further gate input on each Q, the model's fast read access at fs_hot is more than 10% short of the transistors when the phase pins are driven by the routed sequencer's cells (run outside CI, model against the extracted macro) |
 | PRE | input | always-on | 78 fF | precharge phase, high while idle |
 | WLE | input | always-on | 80 fF | wordline phase |
 | WE | input | always-on | 99 fF | write, stable over the access |

@@ -12,7 +12,7 @@ Every figure below names the run that made it and says whether it comes from the
 | VSS | ground | | | substrate and NMOS bulk |
 | A[4:0] | input | core | 4.3 fF | A[0] column of the pair, A[4:1] row. Word w sits in row w[4:1] |
 | D[3:0] | input | core | 4.8 fF | write data |
-| Q[3:0] | output | core | | read data, valid from read access until the next PRE. The read access and the model's agreement hold for 10 fF on each Q. With a further gate input on each Q, the model's fast read access at fs_hot is more than 10% short of the transistors when the phase pins are driven by the routed sequencer's cells |
+| Q[3:0] | output | core | | read data, valid from read access until the next PRE. The read access and the model's agreement hold for 10 fF on each Q. With a further gate input on each Q, the model's fast read access at fs_hot is more than 10% short of the transistors when the phase pins are driven by the routed sequencer's cells (run outside CI, model against the extracted macro) |
 | PRE | input | always-on | 78 fF | precharge phase, high while idle |
 | WLE | input | always-on | 80 fF | wordline phase |
 | WE | input | always-on | 99 fF | write, stable over the access |
