@@ -165,12 +165,12 @@ then.
      - The timing benches run the slice extracted alone, where the bitlines carry less load than in the row, and the cells are extracted one at a time.
      - minor
      - Open: the column and macro benches will take the drawn array once the whole macro is drawn.
-     - open, with the drawing of the whole macro
+     - open, in ``signoff/pending`` until the whole macro is drawn
    * - R23
      - The bitcell's storage nodes carry unequal loads.
      - minor
      - Open: the nodes will be drawn as images of each other when the cell is next drawn.
-     - open, with the drawing of the whole macro
+     - open, in ``signoff/pending`` until the whole macro is drawn
    * - R24
      - The bench drivers' comment gave PRE and WLE about 110 fF each.
      - minor

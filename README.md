@@ -121,7 +121,7 @@ CI runs both, in this order, on a clean checkout.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`). It runs the benches and holds every figure to the locked limits in `signoff/cutover_bank.limits.toml` and to the rows of the project's own in each configuration. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints before each run. Both configurations give `SIGNOFF PASS`. The pending list holds only the stretch row standby_leakage, which gates nothing and is printed as missed; its split and the three attempts made on it are in `doc/notes/standby-leakage.md`.
+The project needs the `signoff` command (`signoff help`). It runs the benches and holds every figure to the locked limits in `signoff/cutover_bank.limits.toml` and to the rows of the project's own in each configuration. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints before each run. Both configurations give `SIGNOFF PASS`. The pending list holds the stretch row standby_leakage, which gates nothing and is printed as missed (its split and the three attempts made on it are in `doc/notes/standby-leakage.md`). It also holds the parts not drawn yet (the decoder column with the latches, the array and the top cell `cb_macro` with its LEF abstract) and the two design-review cases that wait for them, R22 and R23.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
